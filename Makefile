@@ -1,0 +1,59 @@
+# Kohl-Column build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/kohl_column.toml
+
+SEQUENCER := build/rtl/kc_sequencer.vvp
+OXIDE := build/benches/channel_oxide.inc
+SIZED := build/sizer/kc_opamp.spice
+CELLS := $(wildcard cells/*.spice)
+
+.PHONY: all deps size channel plots test check pending clean
+
+all: $(SEQUENCER) $(OXIDE) $(SIZED)
+
+# compile the sequencer for d_cosim
+$(SEQUENCER): rtl/kc_sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s kc_sequencer -o $@ $<
+
+# write the channel bench's gate-oxide probes
+$(OXIDE): $(CELLS) measure/oxide.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m measure.oxide cells/kc_channel.spice --top kc_channel --instance xdut --connect vss=0 --out $@
+
+# size the op-amp from source; signoff compares it with the committed netlist
+$(SIZED): sizer/*.py sizer/targets.toml
+	$(PYTHON) -m sizer --work build/sizer/runs --out $@
+
+# renew the committed op-amp netlist
+size: $(SIZED)
+	cp $(SIZED) cells/kc_opamp.spice
+
+# the whole channel at tt, with its sequencer
+channel: all
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# datasheet plots from the last signoff run (needs matplotlib)
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/kohl_column/spec doc
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+deps:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# print the open items whatever the verdict, then pass the verdict on
+check: deps
+	$(MAKE) --no-print-directory all
+	$(PYTHON) -m pytest -q tests
+	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

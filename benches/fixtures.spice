@@ -1,0 +1,52 @@
+* Bench fixtures
+
+* Reference from the bench, 1 kOhm into 100 nF. The capacitor starts at 0.9 V, because its
+* 100 us time constant would outlast every run; transient benches start with uic.
+.subckt bench_vref vref vss
+vsource source vss 0.9
+rsource source vref 1k
+cfilter vref vss 100n ic=0.9
+.ends bench_vref
+
+* Supplies ramped from zero over 1 us. Transient benches skip the operating point (uic) and
+* power up from 0 V, so no run relies on an operating point of the latches.
+.subckt bench_supplies vdda vddd vss
+vanalog vdda vss pwl(0 0 1u {vdd})
+vdigital vddd vss pwl(0 0 1u {vdig})
+.ends bench_supplies
+
+* The 10 uA bias sunk by the bench, ramped with the supplies, since a full 10 uA with VDDA
+* still at 0 V would drive the bias node far below ground.
+.subckt bench_bias ibias vss
+isink ibias vss pwl(0 0 1u 10u)
+.ends bench_bias
+
+* Row phases from the bench, through the kit's buffer as in the whole channel. One row starts at
+* start and the next at start + row. SHS lasts shs_cycles, longer in the settling reference run,
+* which also stretches the row so that no pulse outlasts its period.
+.subckt bench_phases rst smp vddd vss start=2u rows=1 shs_cycles=34 row=5u
+.param tclk=50n
+vrst rst_in vss pulse(0 {vdig} {start} 1n 1n {10*tclk - 1n} {row} {rows})
+vshr shr_in vss pulse(0 {vdig} {start + 11*tclk} 1n 1n {32*tclk - 1n} {row} {rows})
+vshs smp_in shr_in pulse(0 {vdig} {start + 55*tclk} 1n 1n {shs_cycles*tclk - 1n} {row} {rows})
+xbuf_rst rst rst_in vddd vss sg13g2_buf_2
+xbuf_smp smp smp_in vddd vss sg13g2_buf_2
+.ends bench_phases
+
+* Pixel column: the pixel's source follower through 5 kOhm into 2 pF of column line, with the
+* row-select and transfer edges of the sensor's row logic (3.3 V, 1 ns) coupled in through
+* 10 fF each. Row select rises at cycle 0 and falls at cycle 90, transfer is high from cycle 57
+* for transfer_cycles (two), and the column falls by step over 20 ns from cycle 57 and recovers
+* at the next cycle 0.
+* A bench that steps each row differently drives ref and sets step to zero.
+.subckt bench_pixel col ref vss start=2u rows=1 step=0.4 level=2.2 rowlogic=1 noisy=1 row=5u
++ transfer_cycles=2
+.param tclk=50n
+vpixel pixel ref pulse({level} {level - step} {start + 57*tclk} 20n 20n {row - 57*tclk - 20n} {row} {rows})
+rpixel pixel col 5k noisy={noisy}
+ccolumn col vss 2p
+vselect select vss pulse(0 {3.3*rowlogic} {start} 1n 1n {90*tclk - 1n} {row} {rows})
+vtransfer transfer vss pulse(0 {3.3*rowlogic} {start + 57*tclk} 1n 1n {transfer_cycles*tclk - 1n} {row} {rows})
+cselect select col 10f
+ctransfer transfer col 10f
+.ends bench_pixel

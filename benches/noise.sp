@@ -1,0 +1,53 @@
+Input-referred noise after CDS
+.include ../cells/kc_channel.spice
+.include fixtures.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdig}
+xvref vref 0 bench_vref
+ibias ibias 0 10u
+
+* pixel column; the pixel's own noise is not the amplifier's, so its resistor is silent
+vpixel pixel 0 dc 2.2 ac 1
+rpixel pixel col 5k noisy=0
+ccolumn col 0 2p
+
+* amplify phase: reset switch open, sample switch closed onto the 1 pF hold
+vrst rst_in 0 0
+vsmp smp_in 0 {vdig}
+xbuf_rst rst rst_in vddd 0 sg13g2_buf_2
+xbuf_smp smp smp_in vddd 0 sg13g2_buf_2
+xlsr rst vddd vdda 0 phi_rst phi_rst_b kc_level_shifter
+xlss smp vddd vdda 0 phi_smp phi_smp_b kc_level_shifter
+xcds col sum out hold phi_rst phi_rst_b phi_smp phi_smp_b vdda 0 kc_cds
+xoa vdda 0 ibias vref sum out kc_opamp
+xhold hold 0 cap_cmim w=25.77u l=25.77u
+
+* bench-only DC path across the open reset switch, noiseless, resonant with Cf near 225 Hz
+lpath sum out 1e6
+
+* Nodes left floating at DC by an off switch get 1 TOhm to ground for the operating point.
+* The sparse solver is set because KLU breaks .noise.
+.options method=gear reltol=1e-4 rshunt=1e12 sparse
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+if abs(v(out) - v(vref)) > 0.01
+  echo "error: the output sits at $&v(out) V, more than 10 mV from vref"
+  quit 1
+end
+noise v(out) vpixel dec 50 1 1g 1
+setplot noise1
+wrdata noise.dat all
+
+* samples of CDS are 46 cycles of 50 ns apart
+let spacing = 46*50n
+let gain = 4
+let c_hold = 1p
+let temp_c = $temp
+print spacing gain c_hold temp_c > noise.txt
+.endc
+.end

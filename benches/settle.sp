@@ -1,0 +1,56 @@
+Settling of the 1.6 V output step
+.include ../cells/kc_channel.spice
+.include fixtures.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param start=2u tclk=50n
+.param shs_cycles=34 row=5u rowlogic=1 transfer_cycles=2
+
+xsupplies vdda vddd 0 bench_supplies
+xvref vref 0 bench_vref
+xbias ibias 0 bench_bias
+xphases rst smp vddd 0 bench_phases start={start} shs_cycles={shs_cycles} row={row}
+xpixel col 0 0 bench_pixel start={start} step=0.4 rowlogic={rowlogic} row={row}
++ transfer_cycles={transfer_cycles}
+xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
+xhold hold 0 cap_cmim w=25.77u l=25.77u
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(hold)
+
+* quiet reference: row logic held still, SHS kept closed for 4 us more, and the run stopped
+* before SHS opens, so the final value carries no opening step of the sample switch
+alterparam rowlogic=0
+alterparam shs_cycles=114
+alterparam row=20u
+reset
+tran 1n 10.4u uic
+wrdata settle_ref.dat v(hold)
+destroy all
+
+* real row with the row-logic edges
+alterparam rowlogic=1
+alterparam shs_cycles=34
+alterparam row=5u
+reset
+tran 1n 7u uic
+wrdata settle.dat v(hold)
+
+* the same row with the transfer gate falling at cycle 84, the latest the row timing allows,
+* 250 ns before SHS opens
+destroy all
+alterparam transfer_cycles=27
+reset
+tran 1n 7u uic
+wrdata settle_late.dat v(hold)
+
+let t_mid = 2u + 57*50n + 10n
+let t_end = 2u + 89*50n
+let t_final = 9.9u
+print t_mid t_end t_final > settle.txt
+.endc
+.end

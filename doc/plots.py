@@ -1,0 +1,97 @@
+# Datasheet plots
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from measure.channel import fit, read_rows  # noqa: E402
+from measure.data import read_dat  # noqa: E402
+from measure.loop import loop_gain, read_run  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+NOTE = "schematic, signoff run of 2026-12-25"
+
+
+def corner_folder(runs, bench, corner):
+    folder = runs / bench / corner
+    if not folder.is_dir():
+        raise SystemExit(f"plots: no run of {bench} at {corner} in {runs}; run signoff first")
+    return folder
+
+
+def settling(runs, out):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        folder = corner_folder(runs, "settle", corner)
+        table = read_dat(folder / "settle.dat", scale="time")
+        reference = read_dat(folder / "settle_ref.dat", scale="time")
+        final = reference.real("v(hold)")[reference.scale >= 9.9e-6].mean()
+        time = table.scale
+        keep = (time > 4.8e-6) & (time < 6.45e-6)
+        error = 1e3 * (table.real("v(hold)")[keep] - final)
+        axis.plot(1e6 * (time[keep] - 4.86e-6), error, label=corner, linewidth=1)
+    axis.set_ylim(-5, 5)
+    axis.axhspan(-1, 1, color="0.9")
+    axis.set_xlabel("time from the pixel step's midpoint (us)")
+    axis.set_ylabel("hold minus final value (mV)")
+    axis.set_title(f"Settling of the 1.6 V step ({NOTE})", fontsize=9)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "settling.png", dpi=110)
+
+
+def loop(runs, out):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
+    for bench, style in (("loop", "-"), ("loop_reset", "--")):
+        for corner in ("tt", "ff_hot"):
+            folder = corner_folder(runs, bench, corner)
+            voltage_run, current_run = read_run(folder / "loop_v.dat"), read_run(folder / "loop_i.dat")
+            gain = loop_gain(voltage_run, current_run)
+            frequency = voltage_run["frequency"]
+            label = f"{'amplify' if bench == 'loop' else 'reset'} {corner}"
+            magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), style, label=label, linewidth=1)
+            phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), style, linewidth=1)
+    magnitude.axhline(0, color="0.6", linewidth=0.8)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.set_ylim(-40, 100)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    magnitude.set_title(f"Loop gain by double injection ({NOTE})", fontsize=9)
+    magnitude.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "loop_gain.png", dpi=110)
+
+
+def transfer(runs, out):
+    figure, (line, residual) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
+    for corner in CORNERS:
+        rows = read_rows(corner_folder(runs, "channel", corner) / "channel.txt")
+        step, output = rows["step"], rows["signal"] - rows["reset"]
+        slope, intercept, _ = fit(step, output)
+        line.plot(step, output, "o-", label=f"{corner}, gain {slope:.4f}", markersize=3, linewidth=1)
+        residual.plot(step, 1e3 * (output - (slope * step + intercept)), "o-", markersize=3, linewidth=1)
+    line.set_ylabel("CDS output (V)")
+    residual.set_ylabel("fit residual (mV)")
+    residual.set_xlabel("pixel step (V)")
+    line.set_title(f"Channel with sequencer and ripple ({NOTE})", fontsize=9)
+    line.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "channel_transfer.png", dpi=110)
+
+
+def main(arguments):
+    runs = Path(arguments[0] if arguments else "build/signoff/kohl_column/spec")
+    out = Path(arguments[1] if len(arguments) > 1 else "doc")
+    for plot in (settling, loop, transfer):
+        print(f"plots: {plot.__name__}", file=sys.stderr)
+        plot(runs, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

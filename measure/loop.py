@@ -1,0 +1,82 @@
+# Loop phase margin
+
+import numpy as np
+
+from measure.data import MeasureError, progress, read_dat, run
+
+VOLTAGE_FILE = "loop_v.dat"
+CURRENT_FILE = "loop_i.dat"
+
+
+def loop_gain(voltage_run, current_run, current_injection=1.0):
+    # The probe is a voltage source from fwd to ret and a current source into ret,
+    # so 1 / (1 + T) = v(fwd) / (v(fwd) - v(ret)) - i(vprobe) / iinj, with the
+    # voltages from the voltage run and i(vprobe) from the current run.
+    forward = voltage_run["v(fwd)"]
+    injected = forward - voltage_run["v(ret)"]
+    return 1.0 / (forward / injected - current_run["i(vprobe)"] / current_injection) - 1.0
+
+
+def crossings(frequency, gain):
+    magnitude = np.log(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    logarithm = np.log10(frequency)
+
+    # Interpolate every change of side of |T| = 1 in log f
+    above = magnitude > 0
+    found = []
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
+        crossing = 10 ** (logarithm[index] + fraction * (logarithm[index + 1] - logarithm[index]))
+        angle = phase[index] + fraction * (phase[index + 1] - phase[index])
+        found.append((180.0 + angle, crossing))
+    return found
+
+
+def worst_margin(frequency, gain):
+    found = crossings(frequency, gain)
+    if not found:
+        low, high = np.abs(gain[0]), np.abs(gain[-1])
+        raise MeasureError(f"|T| never crosses 1 (|T| = {low:.3g} at {frequency[0]:.3g} Hz, {high:.3g} at {frequency[-1]:.3g} Hz)")
+    for margin, crossing in found:
+        progress(f"|T| = 1 at {crossing:.4g} Hz, phase margin {margin:.2f} deg")
+    return min(found)
+
+
+def read_run(path):
+    table = read_dat(path, scale="frequency")
+    run_data = {name: table.complex(name) for name in ("v(fwd)", "v(ret)", "i(vprobe)")}
+    run_data["frequency"] = table.scale
+    if np.any(table.scale <= 0):
+        raise MeasureError(f"{path}: frequency must be positive")
+    return run_data
+
+
+def measure(folder, arguments=None):
+    voltage_path, current_path = folder / VOLTAGE_FILE, folder / CURRENT_FILE
+    progress(f"reading {voltage_path} and {current_path}")
+    voltage_run, current_run = read_run(voltage_path), read_run(current_path)
+
+    # Check the two sweeps and their injections
+    frequency = voltage_run["frequency"]
+    if len(frequency) != len(current_run["frequency"]) or not np.allclose(frequency, current_run["frequency"], rtol=1e-9, atol=0):
+        raise MeasureError(f"{current_path}: frequencies differ from {voltage_path}")
+    injected = np.abs(voltage_run["v(fwd)"] - voltage_run["v(ret)"])
+    if np.any(injected == 0):
+        raise MeasureError(f"{voltage_path}: v(fwd) equals v(ret), no voltage injection")
+    leftover = np.abs(current_run["v(fwd)"] - current_run["v(ret)"])
+    if np.any(leftover > 1e-6 * np.minimum(injected, 1.0)):
+        raise MeasureError(f"{current_path}: v(fwd) differs from v(ret), the voltage injection is not zero")
+    if not np.any(current_run["i(vprobe)"]) and not np.any(current_run["v(ret)"]):
+        raise MeasureError(f"{current_path}: i(vprobe) and v(ret) are zero, no current injection")
+
+    margin, crossing = worst_margin(frequency, loop_gain(voltage_run, current_run))
+    return [("pm_deg", margin), ("ugf_hz", crossing)]
+
+
+def main(argv=None):
+    return run("measure.loop", "Phase margin from a double-injection loop probe.", measure, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
