@@ -29,8 +29,8 @@ vprobe fwd ret dc 0 ac {vinj}
 iprobe 0 ret dc 0 ac {iinj}
 xoa vdda 0 ibias vref fwd out kc_opamp
 
-* Nodes left floating at DC by an off switch get 1 TOhm to ground for the operating point.
-.options method=gear reltol=1e-4 rshunt=1e12
+* Nodes left floating at DC by an off switch get 10 GOhm to ground for the operating point.
+.options method=gear reltol=1e-4 rshunt=1e10
 .control
 set num_threads=1
 set wr_vecnames

@@ -48,7 +48,7 @@ The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), 
 | Settling to 1 mV (us) | at most 1.5 | 0.439 | 0.554 | 0.466 | 0.359 | 0.430 |
 | Open-loop DC gain, worst of 0.9, 1.7, 2.5 V out (dB) | at least 66 | 80.7 | 69.1 | 75.3 | 81.9 | 69.8 |
 | Phase margin, CDS loop (deg) | at least 55 | 96.7 | 95.4 | 99.7 | 97.4 | 93.6 |
-| Phase margin, reset loop (deg) | at least 45 | 86.2 | 84.2 | 94.0 | 85.8 | 77.4 |
+| Phase margin, reset loop (deg) | at least 45 | 86.2 | 84.2 | 93.9 | 85.8 | 77.4 |
 | Supply rejection at 1 MHz (dB) | at least 25 | 48.2 | 49.2 | 49.2 | 47.2 | 47.2 |
 | Noise after CDS (uV rms) | at most 200 | 129.6 | 138.4 | 115.3 | 122.7 | 148.2 |
 | Channel CDS gain | 3.92 to 4.08 | 4.0031 | 4.0032 | 4.0028 | 4.0042 | 4.0048 |
