@@ -28,7 +28,9 @@ iprobe 0 ret dc 0 ac {iinj}
 xoa vdda 0 ibias vref fwd out kc_opamp
 
 * Nodes left floating at DC by an off switch get 10 GOhm to ground for the operating point.
-.options method=gear reltol=1e-4 rshunt=1e10
+.options method=gear reltol=1e-4 rshunt=1e10 itl1=300
+* start Newton with the loop at vref, where the check below expects it
+.nodeset v(out)=0.9 v(ret)=0.9 v(fwd)=0.9
 .control
 set num_threads=1
 set wr_vecnames

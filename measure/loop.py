@@ -29,8 +29,14 @@ def crossings(frequency, gain):
         fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
         crossing = 10 ** (logarithm[index] + fraction * (logarithm[index + 1] - logarithm[index]))
         angle = phase[index] + fraction * (phase[index + 1] - phase[index])
-        found.append((180.0 + angle, crossing))
+        found.append((principal(180.0 + angle), crossing))
     return found
+
+
+def principal(margin):
+    # Fold into (-180, 180], because the unwrapped phase can gain or lose a whole turn at a
+    # resonance below the crossing, such as the benches' 1 MH DC path against Cf
+    return 180.0 - (180.0 - margin) % 360.0
 
 
 def worst_margin(frequency, gain):

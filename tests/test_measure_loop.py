@@ -132,6 +132,18 @@ def test_unwrapped_phase(tmp_path):
     assert result["ugf_hz"] == pytest.approx(1e7, rel=1e-5)
 
 
+@pytest.mark.parametrize("turn", [360.0, -360.0], ids=["turn_gained", "turn_lost"])
+def test_turn_at_a_resonance(tmp_path, turn):
+    # A resonance below the crossing swings the phase a whole turn, so the margin must not move
+    frequency = np.logspace(1, 9, 801)
+    nodes = [(1e1, 80, 0), (1e2, 80, 0), (2e2, 60, turn / 2), (3e2, 60, turn), (1e5, 40, turn - 90),
+             (3e6, 0, turn - 110), (1e9, -60, turn - 180)]
+    write_loop(tmp_path, frequency, piecewise_gain(frequency, nodes))
+    result = figures(run_module(tmp_path))
+    assert result["pm_deg"] == pytest.approx(70.0, abs=0.05)
+    assert result["ugf_hz"] == pytest.approx(3e6, rel=1e-3)
+
+
 @pytest.mark.parametrize(
     "nodes, margin, crossing",
     [

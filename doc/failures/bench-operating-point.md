@@ -10,4 +10,4 @@ Transient benches took an operating point at time zero with the supplies at 0 V 
 
 ## Fix
 
-Transient benches skip the operating point (tran with uic), power up from a 1 us supply ramp with the bias current ramped alongside, and start vref's capacitor at 0.9 V by its initial condition. The .ac and .noise benches give every node a shunt to ground (rshunt) for the operating point, 1 TOhm in the noise bench and 10 GOhm in the two loop benches, where 1 TOhm still left loop_reset at ss_cold to ngspice's transient fallback.
+Transient benches skip the operating point (tran with uic), power up from a 1 us supply ramp with the bias current ramped alongside, and start vref's capacitor at 0.9 V by its initial condition. The .ac and .noise benches give every node a shunt to ground (rshunt) for the operating point, 1 TOhm in the noise bench and 10 GOhm in the two loop benches, start Newton from the loop at vref with .nodeset, and allow 300 DC iterations. With 1 TOhm alone, loop_reset at ss_cold still fell back to ngspice's transient operating point, and the loop bench with the planted compensation fault settled on an output of 0.05 V at ss_cold.
