@@ -51,32 +51,19 @@ xhold hold 0 cap_cmim w=25.77u l=25.77u
 set num_threads=1
 tran 1n 37.6u uic
 
-* read each sample 10 ns before its conversion window ends (cycle 55, then cycle 11 of the next row)
-let step_0 = 0
-let step_1 = 0.1
-let step_2 = 0.2
-let step_3 = 0.3
-let step_4 = 0.4
-meas tran reset_0 find v(hold) at=14.74u
-meas tran reset_1 find v(hold) at=19.74u
-meas tran reset_2 find v(hold) at=24.74u
-meas tran reset_3 find v(hold) at=29.74u
-meas tran reset_4 find v(hold) at=34.74u
-meas tran signal_0 find v(hold) at=17.54u
-meas tran signal_1 find v(hold) at=22.54u
-meas tran signal_2 find v(hold) at=27.54u
-meas tran signal_3 find v(hold) at=32.54u
-meas tran signal_4 find v(hold) at=37.54u
-meas tran vref_reset_0 find v(vref) at=14.74u
-meas tran vref_reset_1 find v(vref) at=19.74u
-meas tran vref_reset_2 find v(vref) at=24.74u
-meas tran vref_reset_3 find v(vref) at=29.74u
-meas tran vref_reset_4 find v(vref) at=34.74u
-meas tran vref_signal_0 find v(vref) at=17.54u
-meas tran vref_signal_1 find v(vref) at=22.54u
-meas tran vref_signal_2 find v(vref) at=27.54u
-meas tran vref_signal_3 find v(vref) at=32.54u
-meas tran vref_signal_4 find v(vref) at=37.54u
+* Read measured row k (row k + 2 of the run) 10 ns before each conversion window ends, at
+* cycle 55 and at cycle 11 of the next row. Its step is read from the pixel source at cycle 80.
+foreach k 0 1 2 3 4
+  let step_read = 2u + ($k + 2)*5u + 80*50n
+  let reset_read = 2u + ($k + 2)*5u + 55*50n - 10n
+  let signal_read = 2u + ($k + 3)*5u + 11*50n - 10n
+  meas tran drop_$k find v(steps) at=$&step_read
+  let step_$k = -drop_$k
+  meas tran reset_$k find v(hold) at=$&reset_read
+  meas tran signal_$k find v(hold) at=$&signal_read
+  meas tran vref_reset_$k find v(vref) at=$&reset_read
+  meas tran vref_signal_$k find v(vref) at=$&signal_read
+end
 print step_0 step_1 step_2 step_3 step_4 > channel.txt
 print reset_0 reset_1 reset_2 reset_3 reset_4 >> channel.txt
 print signal_0 signal_1 signal_2 signal_3 signal_4 >> channel.txt

@@ -50,3 +50,17 @@ vtransfer transfer vss pulse(0 {3.3*rowlogic} {start + 57*tclk} 1n 1n {transfer_
 cselect select col 10f
 ctransfer transfer col 10f
 .ends bench_pixel
+
+* The capacitor network, switches and shifters of kc_channel with the phases held, for the
+* small-signal benches that reach the op-amp's inverting input themselves. reset and sample
+* are the logic levels (0 or 1) of rst and smp.
+.subckt bench_held_network col sum out hold vdda vddd vss reset=0 sample=1
+vrst rst_in vss {reset*vdig}
+vsmp smp_in vss {sample*vdig}
+xbuf_rst rst rst_in vddd vss sg13g2_buf_2
+xbuf_smp smp smp_in vddd vss sg13g2_buf_2
+xlsr rst vddd vdda vss phi_rst phi_rst_b kc_level_shifter
+xlss smp vddd vdda vss phi_smp phi_smp_b kc_level_shifter
+xcds col sum out hold phi_rst phi_rst_b phi_smp phi_smp_b vdda vss kc_cds
+xhold hold vss cap_cmim w=25.77u l=25.77u
+.ends bench_held_network

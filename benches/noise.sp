@@ -14,15 +14,8 @@ rpixel pixel col 5k noisy=0
 ccolumn col 0 2p
 
 * amplify phase: reset switch open, sample switch closed onto the 1 pF hold
-vrst rst_in 0 0
-vsmp smp_in 0 {vdig}
-xbuf_rst rst rst_in vddd 0 sg13g2_buf_2
-xbuf_smp smp smp_in vddd 0 sg13g2_buf_2
-xlsr rst vddd vdda 0 phi_rst phi_rst_b kc_level_shifter
-xlss smp vddd vdda 0 phi_smp phi_smp_b kc_level_shifter
-xcds col sum out hold phi_rst phi_rst_b phi_smp phi_smp_b vdda 0 kc_cds
+xnetwork col sum out hold vdda vddd 0 bench_held_network reset=0 sample=1
 xoa vdda 0 ibias vref sum out kc_opamp
-xhold hold 0 cap_cmim w=25.77u l=25.77u
 
 * bench-only DC path across the open reset switch, noiseless, resonant with Cf near 225 Hz
 lpath sum out 1e6
@@ -30,7 +23,7 @@ lpath sum out 1e6
 * Nodes left floating at DC by an off switch get 1 TOhm to ground for the operating point.
 * The sparse solver is set because KLU breaks .noise.
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=300 sparse
-* start Newton with the loop at vref, where the check below expects it
+* start Newton with the loop at vref, where the check expects it
 .nodeset v(out)=0.9 v(sum)=0.9
 .control
 set num_threads=1

@@ -4,6 +4,8 @@ Settling of the 1.6 V output step
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param start=2u tclk=50n
+.csparam start={start}
+.csparam tclk={tclk}
 .param shs_cycles=34 row=5u rowlogic=1 transfer_cycles=2
 
 xsupplies vdda vddd 0 bench_supplies
@@ -48,8 +50,9 @@ reset
 tran 1n 7u uic
 wrdata settle_late.dat v(hold)
 
-let t_mid = 2u + 57*50n + 10n
-let t_end = 2u + 89*50n
+* the pixel step's midpoint, 10 ns into its 20 ns fall, and the opening of SHS
+let t_mid = start + 57*tclk + 10n
+let t_end = start + 89*tclk
 let t_final = 9.9u
 print t_mid t_end t_final > settle.txt
 .endc
