@@ -6,12 +6,13 @@ CONFIG := signoff/kohl_column.toml
 
 SEQUENCER := build/rtl/kc_sequencer.vvp
 OXIDE := build/benches/channel_oxide.inc
+SHIFTER_OXIDE := build/benches/shifter_oxide.inc
 SIZED := build/sizer/kc_opamp.spice
 CELLS := $(wildcard cells/*.spice)
 
 .PHONY: all deps size channel plots test check pending clean
 
-all: $(SEQUENCER) $(OXIDE) $(SIZED)
+all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED)
 
 # compile the sequencer for d_cosim
 $(SEQUENCER): rtl/kc_sequencer.sv
@@ -22,6 +23,11 @@ $(SEQUENCER): rtl/kc_sequencer.sv
 $(OXIDE): $(CELLS) measure/oxide.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m measure.oxide cells/kc_channel.spice --top kc_channel --instance xdut --connect vss=0 --out $@
+
+# and the shifter bench's
+$(SHIFTER_OXIDE): $(CELLS) benches/shifter_load.spice measure/oxide.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m measure.oxide benches/shifter_load.spice --top bench_shifter_load --instance xdut --connect vss=0 --out $@
 
 # size the op-amp from source; signoff compares it with the committed netlist
 $(SIZED): sizer/*.py sizer/targets.toml

@@ -44,7 +44,7 @@ vsteps steps 0 pwl(
 xpixel col steps 0 bench_pixel start=2u rows=8 step=0
 
 xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
-xhold hold 0 cap_cmim w=25.77u l=25.77u
+xhold hold 0 bench_hold
 
 .options method=gear reltol=1e-4
 .control

@@ -33,6 +33,13 @@ xbuf_rst rst rst_in vddd vss sg13g2_buf_2
 xbuf_smp smp smp_in vddd vss sg13g2_buf_2
 .ends bench_phases
 
+* The column ADC's 1 pF hold capacitor: 25.77 um square of cap_cmim is 1.0003 pF at typical.
+* vsense carries the hold's current at 0 V, for a bench that reads the capacitance.
+.subckt bench_hold hold vss
+vsense hold plate 0
+xcap plate vss cap_cmim w=25.77u l=25.77u
+.ends bench_hold
+
 * Pixel column: the pixel's source follower through 5 kOhm into 2 pF of column line, with the
 * row-select and transfer edges of the sensor's row logic (3.3 V, 1 ns) coupled in through
 * 10 fF each. Row select rises at cycle 0 and falls at cycle 90, transfer is high from cycle 57
@@ -62,5 +69,5 @@ xbuf_smp smp smp_in vddd vss sg13g2_buf_2
 xlsr rst vddd vdda vss phi_rst phi_rst_b kc_level_shifter
 xlss smp vddd vdda vss phi_smp phi_smp_b kc_level_shifter
 xcds col sum out hold phi_rst phi_rst_b phi_smp phi_smp_b vdda vss kc_cds
-xhold hold vss cap_cmim w=25.77u l=25.77u
+xhold hold vss bench_hold
 .ends bench_held_network

@@ -25,6 +25,7 @@ xoa vdda 0 ibias vref fwd out kc_opamp
 .nodeset v(out)=0.9 v(ret)=0.9 v(fwd)=0.9
 .control
 set num_threads=1
+.include operating_point.inc
 .include double_injection.inc
 .endc
 .end

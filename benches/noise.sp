@@ -29,19 +29,19 @@ lpath sum out 1e6
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-op
-if abs(v(out) - v(vref)) > 0.01
-  echo "error: the output sits at $&v(out) V, more than 10 mV from vref"
-  quit 1
-end
+.include operating_point.inc
 noise v(out) vpixel dec 50 1 1g 1
 setplot noise1
 wrdata noise.dat all
 
+* The pixel-to-output gain and the hold's capacitance at one AC point, 30 kHz, where the 1 MH
+* path and the loop's finite gain each leave the gain within 0.01 % at tt
+ac lin 1 30e3 30e3
+let gain = abs(v(out)/v(pixel))
+let c_hold = abs(i(v.xnetwork.xhold.vsense)/v(hold)) / (2*pi*30e3)
+
 * samples of CDS are 46 cycles of 50 ns apart
 let spacing = 46*50n
-let gain = 4
-let c_hold = 1p
 let temp_c = $temp
 print spacing gain c_hold temp_c > noise.txt
 .endc

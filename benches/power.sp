@@ -10,7 +10,7 @@ xbias ibias 0 bench_bias
 xphases rst smp vddd 0 bench_phases start=2u rows=2
 xpixel col 0 0 bench_pixel start=2u rows=2 step=0.4
 xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
-xhold hold 0 cap_cmim w=25.77u l=25.77u
+xhold hold 0 bench_hold
 
 .options method=gear reltol=1e-4
 .control

@@ -11,7 +11,7 @@ xbias ibias 0 bench_bias
 xphases rst smp vddd 0 bench_phases start=2u shs_cycles=300 row=20u
 xpixel col 0 0 bench_pixel start=2u step=0 rowlogic=0
 xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
-xhold hold 0 cap_cmim w=25.77u l=25.77u
+xhold hold 0 bench_hold
 
 * 20 mV square ripple with 1 ns edges, from 6 us
 vripple vdda quiet pulse(-10m 10m 6u 1n 1n 499n 1u)
@@ -25,7 +25,8 @@ save v(vdda) v(hold)
 tran 0.5n 15u uic
 wrdata psrr.dat v(vdda) v(hold)
 
-* samples of CDS are 46 cycles of 50 ns apart
+* samples of CDS are 46 cycles of 50 ns apart; the output is referred to the pixel by the
+* nominal gain of 4, since this run holds no pixel step to measure it by
 let t_start = 7u
 let t_stop = 15u
 let f_ripple = 1meg

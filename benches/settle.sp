@@ -15,7 +15,7 @@ xphases rst smp vddd 0 bench_phases start={start} shs_cycles={shs_cycles} row={r
 xpixel col 0 0 bench_pixel start={start} step=0.4 rowlogic={rowlogic} row={row}
 + transfer_cycles={transfer_cycles}
 xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
-xhold hold 0 cap_cmim w=25.77u l=25.77u
+xhold hold 0 bench_hold
 
 .options method=gear reltol=1e-4
 .control

@@ -1,7 +1,6 @@
 Level shifter driving a sample switch
-.include ../cells/kc_level_shifter.spice
-.include ../cells/kc_reset_switch.spice
-.include ../cells/kc_sample_switch.spice
+.include shifter_load.spice
+.include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .options method=gear reltol=1e-4
@@ -15,17 +14,13 @@ vsig sig 0 pwl(0 0 100n 0 300n 2.5)
 * A hold left at 0 V would put all of VDDA across the gates on its side.
 vin in 0 pulse({vdig} 0 400n 1n 1n 99n 200n)
 xbuf in_buf in vddd 0 sg13g2_buf_2
-xls in_buf vddd vdda 0 out out_b kc_level_shifter
 
-* Load the shifter with a sample switch and its hold capacitor
+* The shifter loaded by a sample switch and its hold capacitor
 rsig sig a 1k
-xsw a hold out out_b vdda 0 kc_sample_switch
-xhold hold 0 cap_cmim w=25.82u l=25.82u
+xdut in_buf vddd vdda 0 out out_b a hold bench_shifter_load
+xhold hold 0 bench_hold
 
 .control
-save v(in_buf) v(vddd) v(vdda) v(a) v(hold) v(out) v(out_b) v(xls.in_b)
-save v(xls.latch) v(xls.latch_b) v(xls.clamp) v(xls.clamp_b) v(xls.foot) v(xls.foot_b)
-save v(xls.pullup_mid) v(xls.pullup_out) v(xls.pullup_outb) v(xls.rise_out) v(xls.rise_outb) v(xls.fall_out) v(xls.fall_outb)
 tran 0.1n 800n
 
 * Find the mid-swing levels
@@ -61,23 +56,6 @@ foreach edge 1 2 3 4
   let skew = skew + (apart gt skew) * (apart - skew)
 end
 
-* Take the largest gate to source or drain voltage of every device, ramp included
-let oxide = 0
-foreach pair v(in_buf) v(vddd)-v(in_buf) v(xls.in_b)-v(in_buf)
-+ v(vdda)-v(xls.latch) v(vdda)-v(xls.latch_b) v(xls.latch)-v(xls.latch_b)
-+ v(xls.latch)-v(xls.clamp) v(xls.latch_b)-v(xls.clamp_b) v(xls.clamp)-v(vddd) v(xls.clamp_b)-v(vddd)
-+ v(vddd)-v(xls.foot) v(vddd)-v(xls.foot_b) v(xls.in_b) v(xls.foot)-v(xls.in_b) v(xls.foot_b)-v(in_buf)
-+ v(vddd)-v(xls.latch) v(vddd)-v(xls.latch_b)
-+ v(xls.pullup_mid)-v(xls.latch_b) v(xls.latch_b)-v(vddd) v(vdda)-v(xls.pullup_mid) v(xls.pullup_mid)-v(vddd)
-+ v(xls.pullup_out)-v(xls.pullup_mid) v(vdda)-v(xls.pullup_outb) v(xls.pullup_outb)-v(vddd)
-+ v(vdda)-v(xls.pullup_out) v(xls.rise_out)-v(xls.pullup_out) v(xls.rise_outb)-v(xls.pullup_outb)
-+ v(xls.rise_out)-v(vddd) v(xls.rise_outb)-v(vddd) v(out)-v(vddd) v(out_b)-v(vddd)
-+ v(vddd)-v(xls.fall_out) v(vddd)-v(xls.fall_outb) v(xls.fall_out)-v(xls.in_b) v(xls.fall_outb)-v(in_buf)
-+ v(out)-v(a) v(out)-v(hold) v(out_b)-v(a) v(out_b)-v(hold)
-  let across = vecmax(abs($pair))
-  let oxide = oxide + (across gt oxide) * (across - oxide)
-end
-
 * Print the timing only if every level and edge was found
 if missing eq 0
   let delay_ns = delay * 1e9
@@ -87,7 +65,8 @@ else
   echo "delay_ns = failed"
   echo "skew_ns = failed"
 end
-let oxide_v = oxide
-print oxide_v
+
+* the largest gate to source or drain voltage of every device, ramp included
+.include ../build/benches/shifter_oxide.inc
 .endc
 .end

@@ -27,8 +27,8 @@ Every figure below comes from `signoff run signoff/kohl_column.toml` on 2026-12-
 | Phase margin, CDS loop, 1 pF load | at least 55 deg | 93.6 deg | ff_hot |
 | Phase margin, reset loop | at least 45 deg | 77.4 deg | ff_hot |
 | Supply rejection at 1 MHz, pixel-referred | at least 25 dB | 47.2 dB | ff_cold |
-| Noise after CDS, pixel-referred (estimate from .noise plus kT/C) | at most 200 uV | 148 uV | ff_hot |
-| Output offset sigma, 30 fixed-seed mismatch samples | at most 2 mV | 0.0026 mV | tt |
+| Noise after CDS, pixel-referred (estimate from .noise plus kT/C) | at most 200 uV | 148.5 uV | ff_hot |
+| Output offset sigma, 30 fixed-seed mismatch samples | at most 2 mV | 0.0028 mV | tt |
 | Analog supply power | at most 0.6 mW | 0.189 mW | tt |
 | Channel CDS gain with sequencer, ripple and row logic | 3.96 to 4.04 at tt, 3.92 to 4.08 | 4.0031 at tt, 4.0048 worst | tt, ff_hot |
 | Largest gate-oxide voltage in the channel | at most 3.3 V | 3.04 V | ff_cold |
