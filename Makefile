@@ -1,6 +1,7 @@
 # Kohl-Column build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kohl_column.toml
 
@@ -8,11 +9,12 @@ SEQUENCER := build/rtl/kc_sequencer.vvp
 OXIDE := build/benches/channel_oxide.inc
 SHIFTER_OXIDE := build/benches/shifter_oxide.inc
 SIZED := build/sizer/kc_opamp.spice
+LAYOUT := build/layout/kc_opamp.gds
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all deps size channel plots test check pending clean
+.PHONY: all deps size layout channel plots test check pending clean
 
-all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED)
+all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED) $(LAYOUT)
 
 # compile the sequencer for d_cosim
 $(SEQUENCER): rtl/kc_sequencer.sv
@@ -32,6 +34,13 @@ $(SHIFTER_OXIDE): $(CELLS) benches/shifter_load.spice measure/oxide.py
 # size the op-amp from source; signoff compares it with the committed netlist
 $(SIZED): sizer/*.py sizer/targets.toml
 	$(PYTHON) -m sizer --work build/sizer/runs --out $@
+
+# draw the op-amp core from the committed netlist (KLayout's Python)
+$(LAYOUT): layout/kc_opamp.py cells/kc_opamp.spice
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/kc_opamp.py cells/kc_opamp.spice $@
+
+layout: $(LAYOUT)
 
 # renew the committed op-amp netlist
 size: $(SIZED)
