@@ -393,7 +393,8 @@ class MosRow:
         for index, net in enumerate(self.track_nets):
             xs = self.track_taps[net]
             if xs:
-                canvas.hwire("Metal2", min(xs) + ox, max(xs) + ox, self.track_y(index) + oy, TRACK)
+                grow = max(0, 300 - (max(xs) - min(xs))) // 2
+                canvas.hwire("Metal2", min(xs) - grow + ox, max(xs) + grow + ox, self.track_y(index) + oy, TRACK)
 
         # gates, contacts and straps
         ring_gate = (self.inner.top if self.g > 0 else self.inner.bottom) + oy
@@ -610,7 +611,7 @@ def build(netlist):
         canvas.label("Metal2", net, x + 200, y)
     canvas.label("Metal1", "vss", *nmos.ring_point("left"))
     canvas.label("Metal1", "vdda", *bias.ring_point("left"))
-    canvas.label("Metal3", "out", x_trunk, (min(ys) + max(ys)) // 2)
+    canvas.label("Metal3", "out", x_trunk, on_grid((min(ys) + max(ys)) // 2))
 
     # move the core to the origin
     box = canvas.top.bbox()
