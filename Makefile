@@ -12,7 +12,7 @@ SIZED := build/sizer/kc_opamp.spice
 LAYOUT := build/layout/kc_opamp.gds
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all deps size layout channel plots test check pending clean
+.PHONY: all deps size layout layout-png channel plots test check pending clean
 
 all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED) $(LAYOUT)
 
@@ -41,6 +41,10 @@ $(LAYOUT): layout/kc_opamp.py cells/kc_opamp.spice
 	$(PYTHON_EXE) layout/kc_opamp.py cells/kc_opamp.spice $@
 
 layout: $(LAYOUT)
+
+# datasheet picture of the drawn core
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) doc/layout_png.py $(LAYOUT) doc/layout.png
 
 # renew the committed op-amp netlist
 size: $(SIZED)
