@@ -54,7 +54,7 @@ ISLAND_GAP = 700
 GROUP_GAP = 1200
 NP_GAP = 1600               # NMOS ring to pair ring
 PP_GAP = 4000               # pair ring to bias ring (n-wells and buried layers on different nets)
-PAIR_DX = 450               # d1 and d2 riser offset from the pair's axis
+PAIR_DX = 300               # d1 and d2 riser offset from the axis, a pitch inside the mirror gate riser
 TRUNK_CLEAR = 1200
 COLUMN_CLEAR = 1500
 RZ_GAP = 1000               # poly space between rppd segments
@@ -69,19 +69,25 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 def parse_value(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
     if not match:
-        raise ValueError(f"cannot read the value '{text}'")
+        raise SystemExit(f"error: cannot read the value '{text}'")
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
 
 
 def read_netlist(path, cell="kc_opamp"):
-    with open(path) as handle:
-        lines = []
-        for raw in handle:
-            line = raw.split(";")[0].rstrip()
-            if line.lstrip().startswith("+") and lines:
-                lines[-1] += " " + line.lstrip()[1:]
-            elif line.strip() and not line.lstrip().startswith("*"):
-                lines.append(line.strip())
+    try:
+        raw_lines = open(path).read().splitlines()
+    except OSError as error:
+        raise SystemExit(f"error: cannot read {path} ({error.strerror})") from None
+
+    # join continuations and drop comments
+    lines = []
+    for raw in raw_lines:
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
     body, ports = None, None
     for line in lines:
         words = line.lower().split()
@@ -95,6 +101,9 @@ def read_netlist(path, cell="kc_opamp"):
         raise SystemExit(f"error: {path} holds no subcircuit {cell}")
     devices = {}
     for words in body:
+        if words[0] not in TOPOLOGY:
+            print(f"note: {words[0]} is not drawn")
+            continue
         nodes = [word for word in words[1:] if "=" not in word]
         params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         devices[words[0]] = {"nodes": nodes[:-1], "model": nodes[-1],
@@ -221,15 +230,25 @@ class Group:
 
 
 def chain(fingers, supply):
-    """Order the strips so that neighbours share diffusion, breaking it as seldom as possible."""
+    """Order the strips so that neighbours share diffusion, breaking it as seldom as possible.
+
+    A break beside a dummy costs less than one between two active fingers, so that the matched
+    fingers stay on one diffusion and a dummy that cannot share moves to an island of its own.
+    """
+    def cost_break(before, after):
+        return 0.4 if before.dummy or after.dummy else 1.0
+
     def cost_start(net):
         return 0.02 if net != supply else 0.0
 
     def cost_end(net):
         return 0.01 if net != supply else 0.0
 
+    def ends(finger):
+        return list(dict.fromkeys((finger.source, finger.drain)))
+
     states = [{}]
-    for start in {fingers[0].source, fingers[0].drain}:
+    for start in ends(fingers[0]):
         right = fingers[0].drain if start == fingers[0].source else fingers[0].source
         states[0][right] = (cost_start(start), None, start, True)
     for index, finger in enumerate(fingers[1:], 1):
@@ -238,8 +257,8 @@ def chain(fingers, supply):
             options = []
             if net in (finger.source, finger.drain):
                 options.append((cost, net, False))
-            for start in {finger.source, finger.drain}:
-                options.append((cost + 1 + cost_end(net) + cost_start(start), start, True))
+            for start in ends(finger):
+                options.append((cost + cost_break(fingers[index - 1], finger) + cost_end(net) + cost_start(start), start, True))
             for total, left, broken in options:
                 right = finger.drain if left == finger.source else finger.source
                 if right not in current or total < current[right][0]:
@@ -452,140 +471,76 @@ class MosRow:
 
 # Core
 
-def build(netlist):
-    ports, devices = read_netlist(netlist)
-    check_topology(ports, devices)
-    size = {name: mos_size(devices, name) for name in TOPOLOGY if name.startswith("xm")}
-    if size["xm1"].ng % 2:
-        raise SystemExit(f"error: the pair has ng={size['xm1'].ng}; the common-centroid quad needs an even count")
-    canvas = Canvas()
-
-    # NMOS row: mirror interdigitated, then the second stage
+def transistor_rows(canvas, size):
+    # lay out the NMOS row, mirror interdigitated and then M6
     mirror = size["xm3"]
     pattern = ("xm3", "xm4", "xm4", "xm3") * mirror.ng
-    mirror_fingers = [Finger("dummy", "vss", "vss", "vss")]
-    for device in pattern[:2 * mirror.ng]:
-        mirror_fingers.append(Finger(device, "d1", "vss", "d1" if device == "xm3" else "d2"))
-    mirror_fingers.append(Finger("dummy", "vss", "vss", "vss"))
-    m6 = size["xm6"]
-    m6_fingers = ([Finger("dummy", "vss", "vss", "vss")] + [Finger("xm6", "d2", "vss", "out")] * m6.ng
-                  + [Finger("dummy", "vss", "vss", "vss")])
+    tie = Finger("dummy", "vss", "vss", "vss")
+    mirror_fingers = [tie] + [Finger(device, "d1", "vss", "d1" if device == "xm3" else "d2")
+                              for device in pattern[:2 * mirror.ng]] + [tie]
+    m6_fingers = [tie] + [Finger("xm6", "d2", "vss", "out")] * size["xm6"].ng + [tie]
     nmos = MosRow(canvas, "nmos", "nmos", "vss", -1, ["d1", "d2"], ["d1", "d2", "out"],
-                  [Group(mirror, mirror_fingers), Group(m6, m6_fingers)])
+                  [Group(mirror, mirror_fingers), Group(size["xm6"], m6_fingers)])
 
-    # input pair: ABBA quad in its own well on the tail
-    pair_size = size["xm1"]
-    half = pair_size.ng // 2
-    pair_fingers = ([Finger("dummy", "tail", "tail", "tail")]
-                    + [Finger("xm1", "inn", "tail", "d1")] * half + [Finger("xm2", "inp", "tail", "d2")] * (2 * half)
-                    + [Finger("xm1", "inn", "tail", "d1")] * half + [Finger("dummy", "tail", "tail", "tail")])
-    pair = MosRow(canvas, "pair", "pmos", "tail", +1, ["inn", "inp"], ["d1", "d2"], [Group(pair_size, pair_fingers)])
+    # lay out the pair as an ABBA quad in its own well on the tail
+    half = size["xm1"].ng // 2
+    tie = Finger("dummy", "tail", "tail", "tail")
+    a_side, b_side = Finger("xm1", "inn", "tail", "d1"), Finger("xm2", "inp", "tail", "d2")
+    pair_fingers = [tie] + [a_side] * half + [b_side] * (2 * half) + [a_side] * half + [tie]
+    pair = MosRow(canvas, "pair", "pmos", "tail", +1, ["inn", "inp"], ["d1", "d2"], [Group(size["xm1"], pair_fingers)])
 
-    # bias row: M8, M5 and M7 with sources on the left
-    def bias_group(name, drain, left=False, right=False):
-        mos = size[name]
-        fingers = [Finger(name, "ibias", "vdda", drain)] * mos.ng
-        if left:
-            fingers.insert(0, Finger("dummy", "vdda", "vdda", "vdda"))
-        if right:
-            fingers.append(Finger("dummy", "vdda", "vdda", "vdda"))
-        return Group(mos, fingers)
+    # lay out M8, M5 and M7 with their sources on the left
+    tie = Finger("dummy", "vdda", "vdda", "vdda")
+    groups = []
+    for name, drain in (("xm8", "ibias"), ("xm5", "tail"), ("xm7", "out")):
+        fingers = [Finger(name, "ibias", "vdda", drain)] * size[name].ng
+        fingers = [tie] + fingers if name == "xm8" else fingers + [tie] if name == "xm7" else fingers
+        groups.append(Group(size[name], fingers))
+    bias = MosRow(canvas, "bias", "pmos", "vdda", -1, ["ibias"], ["ibias", "tail", "out"], groups)
+    return nmos, pair, bias
 
-    bias = MosRow(canvas, "bias", "pmos", "vdda", -1, ["ibias"], ["ibias", "tail", "out"],
-                  [bias_group("xm8", "ibias", left=True), bias_group("xm5", "tail"), bias_group("xm7", "out", right=True)])
 
-    # stack the rows on the pair's axis
-    nmos.place(-nmos.group_center(0), -nmos.outer.bottom)
-    y = nmos.bbox().top + NP_GAP
-    pair.place(-pair.group_center(0), y - pair.outer.bottom)
-    y = pair.bbox().top + PP_GAP
-    bias.place(-bias.group_center(1), y - bias.outer.bottom)
-    rows = (nmos, pair, bias)
-    x_left = min(row.bbox().left for row in rows) - 1000
-    x_trunk = max(row.bbox().right for row in rows) + TRUNK_CLEAR
-
-    # d1 and d2 risers, mirrored about the axis
-    risers = []
-    for net, x in (("d1", -PAIR_DX), ("d2", PAIR_DX)):
-        _, y_low = nmos.track_tap(net, x)
-        _, y_high = pair.track_tap(net, x)
-        risers.append((x, y_low, y_high))
-    span = (min(r[1] for r in risers), max(r[2] for r in risers))
-    for x, y_low, y_high in risers:
-        canvas.vwire("Metal3", x, span[0], span[1], WIRE)
-        canvas.stack(x, y_low, 2, 3)
-        canvas.stack(x, y_high, 2, 3)
-
-    # gates tied to their drains
-    nmos.link("d1")
-    nmos.link("d2")
-    bias.link("ibias")
-
-    # tail from M5 to the pair's ring
-    x_tail, y_tail = bias.track_tap("tail", 0)
-    x_ring, y_ring = pair.ring_point("top", x_tail)
-    canvas.vwire("Metal3", x_tail, y_ring, y_tail, WIRE)
-    canvas.stack(x_tail, y_tail, 2, 3)
-    canvas.stack(x_ring, y_ring, 1, 3)
-
-    # inputs and bias leave to the left
-    exits = {}
-    for row, net in ((pair, "inn"), (pair, "inp"), (bias, "ibias")):
-        x, y = row.gate_tap(net, "left")
-        canvas.hwire("Metal2", x_left, x, y, WIRE)
-        exits[net] = (x_left, y)
-
-    # out: both drain tracks to a trunk on the right, away from the inn strap
-    out_points = [row.track_tap("out", x_trunk) for row in (nmos, bias)]
-    for x, y in out_points:
-        canvas.stack(x, y, 2, 3)
-
-    # d2 leaves the second stage's gate strap to the right for Rz
-    x_d2, y_d2 = nmos.gate_tap("d2", "right")
-
-    for row in rows:
-        row.draw()
-
-    # Rz: folded rppd, segments in series
+def compensation(canvas, devices, x_column, y_bottom):
+    """Draw Rz as odd-many rppd segments in series and Cc above it; return the nets' landing points."""
     rz = devices["xrz"]["params"]
-    rz_width, rz_length = snap(rz["w"]), snap(rz["l"])
+    width, length = snap(rz["w"]), snap(rz["l"])
     cc = devices["xcc"]["params"]
-    cap_w, cap_l = snap(cc["w"]), snap(cc["l"])
-    pitch = rz_width + RZ_GAP
-    count = max(1, (cap_w - 740 - rz_width // 2) // pitch + 1)
-    count -= 1 - count % 2
-    while count > 1 and rz_length // count < 2000:
-        count -= 2
-    units = rz_length // GRID
+    cap = canvas.pcell("cmim", {"w": um(snap(cc["w"])), "l": um(snap(cc["l"]))})
+    plate = canvas.shapes_of(cap, "TopMetal1")[0]
+    bottom_plate = canvas.shapes_of(cap, "Metal5")[0]
+
+    # keep the count odd so that d2 and cz land at opposite ends, and cz under the top plate
+    pitch = width + RZ_GAP
+    count = 1
+    while (count + 1) * pitch + width // 2 + 820 <= plate.right - bottom_plate.left and length // (count + 2) >= 2000:
+        count += 2
+    units = length // GRID
     lengths = [(units // count + (1 if index < units % count else 0)) * GRID for index in range(count)]
-    x_column = x_trunk + COLUMN_CLEAR
-    y_rz = nmos.bbox().bottom + 1000
+    if plate.width() < 1640:
+        raise SystemExit("error: Cc's top plate is narrower than a TopMetal1 wire")
+
+    # shift a narrow Rz right so that cz still lands wholly under the top plate
+    landing = (count - 1) * pitch + width // 2
+    shift = max(0, plate.left - bottom_plate.left + 820 - landing)
+
+    # place the segments and join their heads in turn
     heads = []
-    for index, length in enumerate(lengths):
-        cell = canvas.pcell("rppd", {"w": um(rz_width), "l": um(length)})
-        pads = canvas.shapes_of(cell, "Metal1")
-        pads.sort(key=lambda box: box.bottom)
-        x = x_column + index * pitch
-        canvas.place(cell, x, y_rz)
-        heads.append([pad.moved(db.Vector(x, y_rz)) for pad in pads])
+    for index, segment in enumerate(lengths):
+        cell = canvas.pcell("rppd", {"w": um(width), "l": um(segment)})
+        pads = sorted(canvas.shapes_of(cell, "Metal1"), key=lambda box: box.bottom)
+        x = x_column + shift + index * pitch
+        canvas.place(cell, x, y_bottom)
+        heads.append([pad.moved(db.Vector(x, y_bottom)) for pad in pads])
     for index in range(count - 1):
         end = 1 if index % 2 == 0 else 0
         a, b = heads[index][end], heads[index + 1][end]
         canvas.box("Metal1", a.left, max(a.bottom, b.bottom), b.right, min(a.top, b.top))
+    print(f"Rz: {count} rppd segments of {lengths[-1] / 1000:.3f} to {lengths[0] / 1000:.3f} um, "
+          f"{sum(lengths) / 1000:.3f} um in all")
 
-    # d2 into the first segment
-    first = heads[0][0]
-    x_pad, y_pad = first.center().x, first.center().y
-    canvas.hwire("Metal2", x_d2, x_pad, y_d2, WIRE)
-    canvas.vwire("Metal2", x_pad, y_d2, y_pad, WIRE)
-    canvas.stack(x_pad, y_pad, 1, 2, pad_high=True)
-
-    # Cc above Rz, cz from the last segment to the top plate
-    last = heads[-1][1]
-    x_cz, y_cz = last.center().x, last.center().y
-    cap = canvas.pcell("cmim", {"w": um(cap_w), "l": um(cap_l)})
-    plate = canvas.shapes_of(cap, "TopMetal1")[0]
-    cap_x = max(x_column + 600, x_cz + 820 - plate.right)
+    # place Cc above and climb from the last segment to its top plate
+    x_cz, y_cz = heads[-1][1].center().x, heads[-1][1].center().y
+    cap_x = x_column - bottom_plate.left
     cap_y = y_cz + 820 + CAP_GAP
     canvas.place(cap, cap_x, cap_y)
     plate = plate.moved(db.Vector(cap_x, cap_y))
@@ -593,20 +548,87 @@ def build(netlist):
     canvas.place(canvas.pcell("via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1",
                                             "vn_columns": 1, "vn_rows": 1}), x_cz, y_cz)
     canvas.box("TopMetal1", x_cz - 820, y_cz, x_cz + 820, plate.bottom + 820)
+    return heads[0][0].center(), bottom_plate.moved(db.Vector(cap_x, cap_y))
 
-    # out onto the bottom plate
-    y_tab = cap_y + on_grid(cap_l // 2)
-    canvas.box("Metal5", x_trunk - 200, y_tab - 500, cap_x - 600, y_tab + 500)
+
+def build(netlist):
+    ports, devices = read_netlist(netlist)
+    check_topology(ports, devices)
+    size = {name: mos_size(devices, name) for name in TOPOLOGY if name.startswith("xm")}
+    if size["xm1"].ng % 2:
+        raise SystemExit(f"error: the pair has ng={size['xm1'].ng}; the common-centroid quad needs an even count")
+    canvas = Canvas()
+    nmos, pair, bias = rows = transistor_rows(canvas, size)
+    for row in rows:
+        islands = [len(island["fingers"]) for group in row.groups for island in group.islands]
+        print(f"{row.name} row: {sum(islands)} fingers in {len(islands)} islands {islands}")
+
+    # stack the rows on the pair's axis
+    nmos.place(-nmos.group_center(0), -nmos.outer.bottom)
+    y = nmos.bbox().top + NP_GAP
+    pair.place(-pair.group_center(0), y - pair.outer.bottom)
+    y = pair.bbox().top + PP_GAP
+    bias.place(-bias.group_center(1), y - bias.outer.bottom)
+    x_left = min(row.bbox().left for row in rows) - 1000
+    x_trunk = max(row.bbox().right for row in rows) + TRUNK_CLEAR
+
+    # join d1 and d2 by risers mirrored about the axis
+    risers = []
+    for net, x in (("d1", -PAIR_DX), ("d2", PAIR_DX)):
+        _, y_low = nmos.track_tap(net, x)
+        _, y_high = pair.track_tap(net, x)
+        risers.append((x, y_low, y_high))
+    span = (min(riser[1] for riser in risers), max(riser[2] for riser in risers))
+    for x, y_low, y_high in risers:
+        canvas.vwire("Metal3", x, span[0], span[1], WIRE)
+        canvas.stack(x, y_low, 2, 3)
+        canvas.stack(x, y_high, 2, 3)
+
+    # tie the gates of M3, M6 and M8 to their nets' tracks
+    nmos.link("d1")
+    nmos.link("d2")
+    bias.link("ibias")
+
+    # feed the tail from M5 to the pair's ring
+    x_tail, y_tail = bias.track_tap("tail", 0)
+    x_ring, y_ring = pair.ring_point("top", x_tail)
+    canvas.vwire("Metal3", x_tail, y_ring, y_tail, WIRE)
+    canvas.stack(x_tail, y_tail, 2, 3)
+    canvas.stack(x_ring, y_ring, 1, 3)
+
+    # bring the inputs and the bias out to the left
+    exits = {}
+    for row, net in ((pair, "inn"), (pair, "inp"), (bias, "ibias")):
+        x, y = row.gate_tap(net, "left")
+        canvas.hwire("Metal2", x_left, x, y, WIRE)
+        exits[net] = (x_left, y)
+
+    # run out on a trunk at the right, away from the inn strap
+    out_points = [row.track_tap("out", x_trunk) for row in (nmos, bias)]
+    for x, y in out_points:
+        canvas.stack(x, y, 2, 3)
+    x_d2, y_d2 = nmos.gate_tap("d2", "right")
+    for row in rows:
+        row.draw()
+
+    # take d2 from M6's gate strap to the first Rz segment
+    d2_pad, bottom_plate = compensation(canvas, devices, x_trunk + COLUMN_CLEAR, nmos.bbox().bottom + 1000)
+    canvas.hwire("Metal2", x_d2, d2_pad.x, y_d2, WIRE)
+    canvas.vwire("Metal2", d2_pad.x, y_d2, d2_pad.y, WIRE)
+    canvas.stack(d2_pad.x, d2_pad.y, 1, 2, pad_high=True)
+
+    # tie out to Cc's bottom plate
+    y_tab = on_grid(bottom_plate.center().y)
+    canvas.box("Metal5", x_trunk - 200, y_tab - 500, bottom_plate.left, y_tab + 500)
     canvas.stack(x_trunk, y_tab, 3, 5)
     ys = [y for _, y in out_points] + [y_tab]
     canvas.vwire("Metal3", x_trunk, min(ys), max(ys), WIRE)
 
-    # thick oxide over every transistor row
-    block = nmos.bbox() + pair.bbox() + bias.bbox()
-    block = block.enlarged(500, 500)
+    # cover the transistor rows with thick oxide
+    block = (nmos.bbox() + pair.bbox() + bias.bbox()).enlarged(500, 500)
     canvas.box("ThickGateOx", block.left, block.bottom, block.right, block.top)
 
-    # port labels on metal
+    # label the ports on metal
     for net, (x, y) in exits.items():
         canvas.label("Metal2", net, x + 200, y)
     canvas.label("Metal1", "vss", *nmos.ring_point("left"))
