@@ -14,6 +14,7 @@ POLISH_FTOL = 1e-15
 LINE_SEARCH_STOP = 8
 ACTIVE_MARGIN = 1e-6
 STATIONARITY_TOLERANCE = 1e-6
+RECESSION_TOLERANCE = 1e-9
 
 
 class Infeasible(RuntimeError):
@@ -363,11 +364,12 @@ class _LogForm:
 
 
 class Solution:
-    def __init__(self, values, objective, residuals, equalities, variables, message):
+    def __init__(self, values, objective, residuals, equalities, variables, message, multipliers=None):
         self.values = values
         self.objective = objective
         self.residuals = residuals
         self.message = message
+        self.multipliers = dict(multipliers or {})
         self._equalities = frozenset(equalities)
         self._variables = variables
 
@@ -458,24 +460,63 @@ def _multipliers(gradient, columns):
     return weights, float(residual)
 
 
-def _stationary(compiled, y):
+def _kkt(compiled, y):
     gradient = compiled.objective.evaluate(y)[1][0]
 
     # Collect near-active gradients
     values, jacobian = compiled.inequalities.evaluate(y)
-    columns = [row for row, value, bound in zip(jacobian, values, compiled.bound_rows)
-               if not bound and value >= -ACTIVE_MARGIN]
+    columns, owners = [], []
+    for name, row, value, bound in zip(compiled.inequality_names, jacobian, values, compiled.bound_rows):
+        if not bound and value >= -ACTIVE_MARGIN:
+            columns.append(row)
+            owners.append(name)
     for position, (lower, upper) in enumerate(compiled.log_bounds):
         unit = np.zeros(y.size)
         unit[position] = 1.0
+        name = compiled.variables[position]
         if lower is not None and y[position] - lower <= ACTIVE_MARGIN:
             columns.append(-unit)
+            owners.append(f"bound_lower_{name}")
         if upper is not None and upper - y[position] <= ACTIVE_MARGIN:
             columns.append(unit)
-    columns += list(compiled.equality_matrix) + list(-compiled.equality_matrix)
+            owners.append(f"bound_upper_{name}")
+    for name, row in zip(compiled.equality_names, compiled.equality_matrix):
+        columns += [row, -row]
+        owners += [name, name]
 
-    _, residual = _multipliers(gradient, columns)
-    return residual <= STATIONARITY_TOLERANCE * max(1.0, float(np.linalg.norm(gradient)))
+    weights, residual = _multipliers(gradient, columns)
+    prices = {}
+    for name, weight in zip(owners, weights):
+        if weight > 0.0:
+            prices[name] = prices.get(name, 0.0) + float(weight)
+    stationary = residual <= STATIONARITY_TOLERANCE * max(1.0, float(np.linalg.norm(gradient)))
+    return stationary, prices
+
+
+def _stationary(compiled, y):
+    return _kkt(compiled, y)[0]
+
+
+def _recession(compiled):
+    """A direction in log space along which every term of the objective falls or stays and every
+    constraint term does too, with one objective term falling: the infimum is then not attained."""
+    size = len(compiled.variables)
+    if compiled.objective.count == 0 or size == 0:
+        return None
+    objective = compiled.objective.matrix
+
+    # Bounds are inequality rows already
+    matrix = np.vstack([objective, compiled.inequalities.matrix])
+    equal = compiled.equality_matrix if compiled.equality_matrix.size else None
+    result = optimize.linprog(
+        objective.sum(axis=0), A_ub=matrix, b_ub=np.zeros(matrix.shape[0]),
+        A_eq=equal, b_eq=None if equal is None else np.zeros(equal.shape[0]),
+        bounds=[(-1.0, 1.0)] * size, method="highs")
+    if result.status != 0:
+        raise SolverFailure(f"the recession test could not be solved ({result.message})")
+    if result.fun < -RECESSION_TOLERANCE:
+        return np.asarray(result.x)
+    return None
 
 
 def _phase_one(compiled, y0):
@@ -543,6 +584,15 @@ def solve(program, start=None):
     if compiled.inequality_names or compiled.equality_names:
         y = _phase_one(compiled, y)
 
+    # Refuse an infimum that no point attains, which SLSQP would report as a converged point
+    # wherever its steps grew too small
+    direction = _recession(compiled)
+    if direction is not None:
+        moving = [f"{name} {'falls' if step < 0 else 'grows'}" for name, step
+                  in zip(compiled.variables, direction) if abs(step) > 1e-6]
+        raise SolverFailure("the objective has no minimum: it keeps falling without end as "
+                            + ", ".join(moving))
+
     # Pass bounds natively and drop constant rows, which make the SLSQP subproblems singular
     keep = ~compiled.bound_rows & compiled.inequalities.has_variables()
     constraints = []
@@ -592,6 +642,11 @@ def solve(program, start=None):
     if value > TOLERANCE:
         raise SolverFailure(f"{name} violated by {_percent(value):.3g} % at the solver's point")
 
+    # Check the KKT conditions at every result, a normal stop included
+    stationary, prices = _kkt(compiled, y)
+    if not stationary:
+        raise SolverFailure(f"the solver's point is not stationary ({result.message}), so it is no optimum")
+
     names, _, signed = compiled.violations(y)
     ratios = {name: math.exp(log_ratio) for name, log_ratio in zip(names, signed)}
     return Solution(
@@ -600,5 +655,58 @@ def solve(program, start=None):
         residuals={name: ratios[name] for name in program._constraints},
         equalities=compiled.equality_names,
         variables={name: ratio.variables for name, (_, ratio) in program._constraints.items()},
-        message=result.message)
+        message=result.message, multipliers=prices)
 
+
+
+def least_violation(program, start=None):
+    """The point within the bounds whose largest constraint violation is least.
+
+    Returns the values and the worst constraint with its ratio to its limit; the bounds are
+    held exactly, unlike in phase one."""
+    if not isinstance(program, Program):
+        raise TypeError(f"least_violation needs a Program, not {type(program).__name__}")
+    compiled = _Compiled(program)
+    y0 = _start_point(program, start)
+    for position, (lower, upper) in enumerate(compiled.log_bounds):
+        if lower is not None:
+            y0[position] = max(y0[position], lower)
+        if upper is not None:
+            y0[position] = min(y0[position], upper)
+    keep = ~compiled.bound_rows
+    size = y0.size
+    unit = np.zeros(size + 1)
+    unit[-1] = 1.0
+
+    def rows(v):
+        inequality, _ = compiled.inequalities.evaluate(v[:-1])
+        equality = compiled.equality_matrix @ v[:-1] + compiled.equality_offsets
+        return v[-1] - np.concatenate([inequality[keep], equality, -equality])
+
+    def rows_jacobian(v):
+        _, jacobian = compiled.inequalities.evaluate(v[:-1])
+        matrix = np.vstack([-jacobian[keep], -compiled.equality_matrix, compiled.equality_matrix])
+        return np.hstack([matrix, np.ones((matrix.shape[0], 1))])
+
+    inequality, _ = compiled.inequalities.evaluate(y0)
+    v0 = np.append(y0, max(float(np.max(inequality[keep], initial=0.0)), 0.0) + 1.0)
+    result = optimize.minimize(
+        lambda v: v[-1], v0, jac=lambda v: unit, method="SLSQP",
+        bounds=list(compiled.log_bounds) + [(None, None)],
+        constraints=[{"type": "ineq", "fun": rows, "jac": rows_jacobian}],
+        options={"ftol": SOLVER_FTOL, "maxiter": MAX_ITERATIONS})
+    v = np.asarray(result.x, dtype=float)
+    if not _usable(v) or result.status not in (0, LINE_SEARCH_STOP):
+        raise SolverFailure(f"the least-violation search stopped ({result.message})")
+    y = v[:-1]
+    for position, (lower, upper) in enumerate(compiled.log_bounds):
+        if lower is not None:
+            y[position] = max(y[position], lower)
+        if upper is not None:
+            y[position] = min(y[position], upper)
+    names, violations, _ = compiled.violations(y)
+    inside = [index for index, bound in enumerate(compiled.bound_rows) if not bound]
+    inside += list(range(len(compiled.inequality_names), len(names)))
+    worst = max(inside, key=lambda index: violations[index])
+    values = {name: math.exp(log_value) for name, log_value in zip(compiled.variables, y)}
+    return values, names[worst], math.exp(violations[worst])

@@ -1,17 +1,30 @@
-# Sequence of convex programs with refitted constants
+# Sequence of robust convex programs with refitted constants
 
 import math
+import os
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import netlist, opamp, spice
-from .gp import Infeasible, SolverFailure, solve
+from .devices import MOS, VARIABLES
+from .gp import Infeasible, SolverFailure, least_violation, solve
 
 MAX_ITERATIONS = 20
 SIZE_TOLERANCE = 0.01
 NODE_TOLERANCE = 5e-3
-TRUST_STEP = 1.6
+
+# trust region, as a factor on every size about the last point
+TRUST_START = 1.6
+TRUST_MIN = 1.001
+TRUST_MAX = 2.56
+TRUST_SHRINK = 0.5     # on the log of the factor
+TRUST_GROW = 1.5
+INSIDE = 0.999         # a step this far out counts as on the region's edge
+ERROR_FLOOR = 0.005    # prediction errors (log ratio) below this never shrink the region
+
+DEFAULT_JOBS = 2
 
 
 class SizingError(RuntimeError):
@@ -22,102 +35,244 @@ def load_targets(path):
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
     try:
-        conditions = spice.Conditions(**{**data["conditions"],
-                                         "levels": tuple(data["conditions"]["levels"])})
+        corners = tuple(spice.Corner(**corner) for corner in data["corner"])
+        common = dict(data["conditions"])
+        common["levels"] = tuple(common["levels"])
+        conditions = spice.Conditions(corners=corners, **common)
+        conditions.corner(conditions.objective)
         targets = dict(data["targets"])
+        for name in ("gain_db", "ratio", "margin_v"):
+            targets["aim"][name]
     except (KeyError, TypeError) as error:
         raise SizingError(f"{path}: malformed targets ({error})") from None
-    missing = [name for name in opamp.VARIABLES if name not in targets.get("bounds", {})]
+    missing = [name for name in VARIABLES if name not in targets.get("bounds", {})]
     if missing:
         raise SizingError(f"{path}: no bounds for {', '.join(missing)}")
     return conditions, targets
 
 
+def log_step(point, previous):
+    return {name: math.log(point[name] / previous[name]) for name in VARIABLES}
+
+
 def size_step(point, previous):
-    return max(abs(math.log(point[name] / previous[name])) for name in opamp.VARIABLES)
+    return max(abs(value) for value in log_step(point, previous).values())
 
 
-def node_step(operating_point, previous):
-    return max(abs(value - previous.nodes[key]) for key, value in operating_point.nodes.items())
+def node_step(operating_points, previous):
+    return max(abs(value - previous[corner].nodes[key])
+               for corner, point in operating_points.items() for key, value in point.nodes.items())
 
 
 def show(point):
-    return ", ".join(f"{name}={point[name]:.4g}" for name in opamp.VARIABLES)
+    return ", ".join(f"{name}={point[name]:.4g}" for name in VARIABLES)
 
 
-def simulate_with_ngspice(conditions, work, command):
+def probes_of(point):
+    drawn = netlist.draw(point)
+    return {name: (drawn[name].width_nm, drawn[name].length_nm) for name in ("rz", "cc")}
+
+
+def simulate_with_ngspice(conditions, work, command, jobs=DEFAULT_JOBS):
+    """Run every corner on the snapped point, with the wire estimates, in its own folder."""
     def simulate(point, iteration):
         folder = Path(work) / f"iteration_{iteration:02d}"
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / "kc_opamp.spice"
-        path.write_text(netlist.write(point, {}, command))
-        return spice.run(path, conditions, folder)
+        path.write_text(netlist.write(point, {}, command, with_estimates=True))
+        probes = probes_of(point)
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            runs = {corner.name: pool.submit(spice.run, path, corner, conditions, probes, folder / corner.name)
+                    for corner in conditions.corners}
+            return {name: run.result() for name, run in runs.items()}
     return simulate
 
 
+def refit_all(point, operating_points, targets, conditions):
+    return {corner.name: opamp.refit(point, operating_points[corner.name], targets, conditions, corner)
+            for corner in conditions.corners}
+
+
+def check(operating_points, targets, conditions):
+    """Every target against ngspice at every corner and level: (rows to print, misses)."""
+    rows, misses = [], []
+    wires = targets["wire_out"]
+    for corner in conditions.corners:
+        op = operating_points[corner.name]
+        cc = op.probes["cc"]
+        for level in conditions.levels:
+            gain, ugf = op.gain_db[level], op.ugf_hz[level]
+            margins = {device.name: abs(op.devices[(level, device.name)]["vds"])
+                       - abs(op.devices[(level, device.name)]["vdss"])
+                       for device in MOS if device.nets[0] != device.nets[1]}
+            tightest = min(margins, key=margins.get)
+            rows.append(f"  {corner.name:8s} {level:4.2f} V  gain {gain:6.2f} dB  unity-gain "
+                        f"{ugf / 1e6:6.2f} MHz  tightest margin {tightest} {1e3 * margins[tightest]:5.0f} mV")
+            if gain < targets["gain_db"]:
+                misses.append(f"gain at {level} V, {corner.name}: {gain:.2f} dB against {targets['gain_db']} dB")
+            if ugf < targets["gbw_hz"]:
+                misses.append(f"unity-gain frequency at {level} V, {corner.name}: {ugf / 1e6:.2f} MHz "
+                              f"against {targets['gbw_hz'] / 1e6:g} MHz")
+            for name, value in margins.items():
+                if value < targets["margin_v"]:
+                    misses.append(f"saturation margin of {name} at {level} V, {corner.name}: "
+                                  f"{1e3 * value:.0f} mV against {1e3 * targets['margin_v']:.0f} mV")
+
+        # slew from the op point's currents and the output node's capacitance
+        centre = op.devices
+        level = spice.middle(conditions.levels)
+        tail = abs(centre[(level, "m5")]["ids"])
+        second = abs(centre[(level, "m7")]["ids"])
+        bottom = cc * targets["mim_bottom_share"]
+        output = (targets["load_amplify"] + abs(centre[(level, "m6")]["cdd"]) + abs(centre[(level, "m7")]["cdd"])
+                  + wires + bottom)
+        slew = min(tail / cc, second / (output + cc)) / 1e6
+        rows.append(f"  {corner.name:8s} slew {slew:5.1f} V/us (first stage {tail / cc / 1e6:5.1f}, "
+                    f"second {second / (output + cc) / 1e6:5.1f})")
+        if slew < targets["slew_v_per_us"]:
+            misses.append(f"slew at {corner.name}: {slew:.1f} V/us against {targets['slew_v_per_us']} V/us")
+    return rows, misses
+
+
+def prediction_error(predictions, operating_points):
+    worst = 0.0
+    for (corner, level), (gain, ugf) in predictions.items():
+        op = operating_points[corner]
+        worst = max(worst, abs(gain - op.gain_db[level]) * math.log(10) / 20,
+                    abs(math.log(ugf / op.ugf_hz[level])))
+    return worst
+
+
+def report(predictions, operating_points, conditions, log):
+    for corner in conditions.corners:
+        name = corner.name
+        op = operating_points[name]
+        gain = min(predictions[(name, level)][0] for level in conditions.levels)
+        ugf = min(predictions[(name, level)][1] for level in conditions.levels)
+        log(f"  {name:8s} gain {gain:6.2f} dB predicted, {min(op.gain_db.values()):6.2f} dB ngspice; "
+            f"unity-gain {ugf / 1e6:6.2f} MHz predicted, {min(op.ugf_hz.values()) / 1e6:6.2f} MHz ngspice")
+
+
+def cosine(first, second):
+    dot = sum(first[name] * second[name] for name in VARIABLES)
+    norms = math.sqrt(sum(value * value for value in first.values())) * \
+        math.sqrt(sum(value * value for value in second.values()))
+    return dot / norms if norms > 0 else 0.0
+
+
+def solve_within(point, fits, targets, conditions, region, iteration, log):
+    """Solve inside the trust region, or take the least-violation point there when the region
+    shuts out every feasible point; returns the values, the solution and whether it is optimal."""
+    program, models = opamp.build(point, fits, targets, conditions, region)
+    try:
+        solution = solve(program, start=point)
+        return solution.values, solution, program, models, True
+    except Infeasible as error:
+        whole, _ = opamp.build(point, fits, targets, conditions, None)
+        try:
+            solve(whole, start=point)
+        except Infeasible as whole_error:
+            raise SizingError(f"iteration {iteration}: the specification is infeasible: {whole_error}") from None
+        except SolverFailure as failure:
+            raise SizingError(f"iteration {iteration}: the solver failed: {failure}") from None
+        try:
+            values, worst, ratio = least_violation(program, start=point)
+        except SolverFailure as failure:
+            raise SizingError(f"iteration {iteration}: the solver failed: {failure}") from None
+        log(f"iteration {iteration:2d}: no feasible point within the trust region ({error}); "
+            f"taking the least violation ({worst} at {ratio:.4g} of its limit)")
+        return values, None, program, models, False
+    except SolverFailure as error:
+        raise SizingError(f"iteration {iteration}: the solver failed: {error}") from None
+
+
+def longest(step):
+    return max(abs(value) for value in step.values())
+
+
 def size(conditions, targets, simulate, log=print, start=None):
-    """Run the sequence until sizes and node voltages stop moving; return the point and its reasons."""
-    point = dict(start or opamp.START)
+    """Run the sequence until it converges; return the point, its reasons, the solution and the
+    iteration count."""
+    point = netlist.snap(dict(start or opamp.START))
     log(f"start: {show(point)}")
-    operating_point = simulate(point, 0)
+    operating_points = simulate(point, 0)
+    fits = refit_all(point, operating_points, targets, conditions)
     history = [point]
+    region = TRUST_START
+    previous_step, previous_error = None, None
+    misses = []
 
     for iteration in range(1, MAX_ITERATIONS + 1):
-        fit = opamp.refit(point, operating_point, targets, conditions)
+        values, solution, program, models, optimal = solve_within(
+            point, fits, targets, conditions, region, iteration, log)
+        step = log_step(values, point)
 
-        # a trust region can shut out every feasible point, so retry once without it
-        try:
-            program, model = opamp.build(point, fit, targets, conditions, TRUST_STEP)
-            solution = solve(program, start=point)
-        except Infeasible:
-            log(f"iteration {iteration:2d}: no feasible point within the trust region, retrying without it")
-            program, model = opamp.build(point, fit, targets, conditions, None)
-            try:
-                solution = solve(program, start=point)
-            except Infeasible as error:
-                raise SizingError(f"iteration {iteration}: the specification is infeasible: {error}") from None
-            except SolverFailure as error:
-                raise SizingError(f"iteration {iteration}: the solver failed: {error}") from None
-        except SolverFailure as error:
-            raise SizingError(f"iteration {iteration}: the solver failed: {error}") from None
+        # A step that reverses the last one jumped over the fixed point, so solve again in a
+        # region half as long as the last step, which lands between the two.
+        if (optimal and previous_step is not None and cosine(step, previous_step) < 0.0
+                and longest(step) > math.log1p(SIZE_TOLERANCE)):
+            region = max(TRUST_MIN, min(region, math.exp(TRUST_SHRINK * longest(previous_step))))
+            log(f"iteration {iteration:2d}: the step reversed; trust region shrinks to {region:.4f}")
+            values, solution, program, models, optimal = solve_within(
+                point, fits, targets, conditions, region, iteration, log)
+            step = log_step(values, point)
 
-        new_point = {name: solution.values[name] for name in opamp.VARIABLES}
-        predicted_gain, predicted_ugf = opamp.predict(model, new_point)
-        new_operating_point = simulate(new_point, iteration)
-        measured_gain = min(new_operating_point.gain_db.values())
-        measured_ugf = new_operating_point.ugf_hz[spice.middle(conditions.levels)]
+        inside = optimal and longest(step) < INSIDE * math.log(region)
+        new_point = netlist.snap(values)
+        predictions = opamp.predict(models, new_point, conditions.levels)
+        new_operating_points = simulate(new_point, iteration)
+        new_fits = refit_all(new_point, new_operating_points, targets, conditions)
         moved = size_step(new_point, point)
-        shifted = node_step(new_operating_point, operating_point)
-        log(f"iteration {iteration:2d}: gain {predicted_gain:6.2f} dB predicted, "
-            f"{measured_gain:6.2f} dB ngspice; unity-gain {predicted_ugf / 1e6:6.2f} MHz predicted, "
-            f"{measured_ugf / 1e6:6.2f} MHz ngspice; sizes moved {100 * math.expm1(moved):6.2f} %, "
-            f"nodes {1e3 * shifted:6.1f} mV")
+        shifted = node_step(new_operating_points, operating_points)
+        error = prediction_error(predictions, new_operating_points)
+        rows, misses = check(new_operating_points, targets, conditions)
+
+        log(f"iteration {iteration:2d}: trust region {region:.4f}, sizes moved {100 * math.expm1(moved):6.2f} %"
+            f"{' (inside)' if inside else ' (on its edge)' if optimal else ''}, nodes {1e3 * shifted:6.1f} mV, "
+            f"prediction error {100 * error:5.2f} %, {len(misses)} checks missed")
+        report(predictions, new_operating_points, conditions, log)
+
+        # grow after an infeasible region, or when a step limited by the region predicted well;
+        # shrink when the prediction error grew
+        worse = previous_error is not None and error > max(previous_error, ERROR_FLOOR)
+        if not optimal or (not inside and not worse):
+            region = min(TRUST_MAX, math.exp(math.log(region) * TRUST_GROW))
+        elif worse:
+            region = max(TRUST_MIN, math.exp(math.log(region) * TRUST_SHRINK))
+            log(f"  trust region shrinks to {region:.4f}: the prediction error grew")
 
         history.append(new_point)
-        point, operating_point = new_point, new_operating_point
-        if moved < math.log1p(SIZE_TOLERANCE) and shifted < NODE_TOLERANCE:
-            return point, opamp.binding(solution, program), solution
+        point, operating_points, fits = new_point, new_operating_points, new_fits
+        previous_step, previous_error = step, error
+        if inside and moved < math.log1p(SIZE_TOLERANCE) and shifted < NODE_TOLERANCE and not misses:
+            log(f"converged after {iteration} iterations; ngspice against every target:")
+            for row in rows:
+                log(row)
+            return point, opamp.binding(solution, program), solution, iteration
 
+    missed = ("\nngspice misses at the last point:\n  " + "\n  ".join(misses)) if misses else ""
     raise SizingError(
         f"no convergence after {MAX_ITERATIONS} iterations; last two points:\n"
-        f"  {show(history[-2])}\n  {show(history[-1])}")
+        f"  {show(history[-2])}\n  {show(history[-1])}{missed}")
 
 
 def main(arguments):
     import argparse
 
     parser = argparse.ArgumentParser(prog="python3 -m sizer",
-                                     description="Size kc_opamp by a sequence of convex programs.")
+                                     description="Size kc_opamp by a sequence of robust convex programs.")
     parser.add_argument("--targets", default="sizer/targets.toml")
     parser.add_argument("--out", default="cells/kc_opamp.spice")
     parser.add_argument("--work", default="build/sizer")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIZER_JOBS", DEFAULT_JOBS)),
+                        help="ngspice runs at once, one thread each")
     options = parser.parse_args(arguments)
 
     command = "python3 -m sizer --targets " + options.targets
     try:
         conditions, targets = load_targets(options.targets)
-        point, reasons, solution = size(conditions, targets,
-                                        simulate_with_ngspice(conditions, options.work, command))
+        point, reasons, solution, iterations = size(
+            conditions, targets, simulate_with_ngspice(conditions, options.work, command, options.jobs))
     except (SizingError, spice.OperatingPointError, ValueError, RuntimeError) as error:
         print(f"sizer: {error}", file=sys.stderr)
         print("sizer: no netlist written", file=sys.stderr)

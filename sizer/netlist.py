@@ -1,98 +1,144 @@
 # kc_opamp netlist writer
 
 import math
+from dataclasses import dataclass
 
-FINGER_MAX = 10e-6
+from .devices import DEVICES, PORTS
+
+GRID_NM = 5
+FINGER_GRID_NM = 10
+FINGER_MAX_NM = 10000
 MIM_AREA = 1.5e-15          # F per um2
 MIM_EDGE = 40e-18           # F per um of perimeter
 MIM_BOTTOM_AREA = 7.1e-18   # Metal5 to substrate, F per um2
 MIM_BOTTOM_EDGE = 40e-18    # Metal5 fringe, F per um
 RPPD_SHEET = 260.0
 RPPD_ENDS = 55.0
-RPPD_WIDTH = 1e-6
+RPPD_WIDTH_NM = 1000
+RPPD_WIDTH_BIAS_UM = 0.006
 WIRE_PER_UM = 0.1e-15
 
-# estimated route of each inner net, in um
+# estimated route of each net, in um
 ROUTES = {"tail": 30, "d1": 30, "d2": 50, "cz": 20, "out": 60, "ibias": 60}
 
 TITLE = "Two-stage Miller op-amp"
 
 
-def fingers(width):
-    return max(1, math.ceil(width / FINGER_MAX - 1e-9))
+@dataclass(frozen=True)
+class Drawn:
+    """Sizes of one device as drawn, in nm; a MOS is ng fingers of finger_nm each."""
+    width_nm: int
+    length_nm: int
+    fingers: int = 1
+    finger_nm: int = 0
+
+
+def on_grid(metres, grid_nm=GRID_NM):
+    return max(grid_nm, grid_nm * round(metres * 1e9 / grid_nm))
+
+
+def draw_mos(width, length, pair):
+    fingers = max(1, math.ceil(width * 1e9 / FINGER_MAX_NM - 1e-9))
+    if pair and fingers % 2:
+        fingers += 1
+    finger = on_grid(width / fingers, FINGER_GRID_NM)
+    return Drawn(fingers * finger, on_grid(length), fingers, finger)
+
+
+def mim_capacitance(side_nm):
+    side = side_nm / 1000
+    return MIM_AREA * side * side + MIM_EDGE * 4 * side
 
 
 def mim_side(capacitance):
-    """Side in um of a square cap_cmim with the given capacitance."""
+    """Side in nm of the square cap_cmim nearest the given capacitance."""
     a, b = MIM_AREA, 4 * MIM_EDGE
-    return (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
+    side = (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
+    return on_grid(side * 1e-6)
+
+
+def rppd_resistance(length_nm):
+    return RPPD_ENDS + RPPD_SHEET * (length_nm / 1000) / (RPPD_WIDTH_NM / 1000 + RPPD_WIDTH_BIAS_UM)
 
 
 def rppd_length(resistance):
-    """Body length in um of an rppd of RPPD_WIDTH for the given resistance."""
-    width_um = RPPD_WIDTH * 1e6
-    return max(0.5, (resistance - RPPD_ENDS) * (width_um + 0.006) / RPPD_SHEET)
+    """Body length in nm of an rppd of RPPD_WIDTH_NM for the given resistance."""
+    length_um = (resistance - RPPD_ENDS) * (RPPD_WIDTH_NM / 1000 + RPPD_WIDTH_BIAS_UM) / RPPD_SHEET
+    return on_grid(max(0.5, length_um) * 1e-6)
 
 
-def um(value):
-    return f"{value * 1e6:.3f}u"
+def draw(point):
+    """Drawn sizes of every device for a point in SI units."""
+    drawn = {}
+    for device in DEVICES:
+        if device.is_mos:
+            drawn[device.name] = draw_mos(point[device.width], point[device.length], device.pair)
+        elif device.model == "rppd":
+            drawn[device.name] = Drawn(RPPD_WIDTH_NM, rppd_length(point[device.width]))
+        else:
+            side = mim_side(point[device.width])
+            drawn[device.name] = Drawn(side, side)
+    return drawn
 
 
-def device(name, drain, gate, source, bulk, kind, width, length):
-    count = fingers(width)
-    return (f"x{name} {drain} {gate} {source} {bulk} sg13_hv_{kind} "
-            f"w={um(width)} l={um(length)} ng={count}")
+def snap(point):
+    """The point exactly as drawn: widths, lengths, Rz and Cc of the snapped geometry."""
+    drawn = draw(point)
+    snapped = dict(point)
+    for device in DEVICES:
+        sizes = drawn[device.name]
+        if device.is_mos:
+            snapped[device.width] = sizes.width_nm * 1e-9
+            snapped[device.length] = sizes.length_nm * 1e-9
+        elif device.model == "rppd":
+            snapped[device.width] = rppd_resistance(sizes.length_nm)
+        else:
+            snapped[device.width] = mim_capacitance(sizes.width_nm)
+    return snapped
 
 
-def write(point, reasons, command):
-    """Text of cells/kc_opamp.spice for a sized point (SI units) and each device's binding reason."""
-    side = mim_side(point["cc"])
+def um(nanometres):
+    return f"{nanometres / 1000:.3f}u"
+
+
+def device_line(device, sizes):
+    line = f"{device.instance} {' '.join(device.nets)} {device.model} w={um(sizes.width_nm)} l={um(sizes.length_nm)}"
+    if device.is_mos:
+        line += f" ng={sizes.fingers}"
+    return line
+
+
+def estimates(drawn):
+    """Wire and MIM bottom-plate estimates, for the sizer's own runs only."""
+    side = drawn["cc"].width_nm / 1000
     bottom = MIM_BOTTOM_AREA * side * side + MIM_BOTTOM_EDGE * 4 * side
-    rz_length = rppd_length(point["rz"])
+    plate = next(device for device in DEVICES if device.model == "cap_cmim").nets[1]
+    lines = ["* MIM bottom plate and wires, 0.1 fF per um of route",
+             f"cbottom {plate} vss {bottom * 1e15:.2f}f"]
+    for net, route in ROUTES.items():
+        lines.append(f"cwire_{net} {net} vss {WIRE_PER_UM * route * 1e15:.1f}f")
+    return lines
 
-    def why(key):
-        return "* " + reasons.get(key, "no constraint binds")
 
+def write(point, reasons, command, with_estimates=False):
+    """Text of kc_opamp for a sized point (SI units) and each device's binding reason.
+
+    with_estimates adds the wire and bottom-plate capacitors of the sizer's own runs; the
+    netlist for layout and LVS is written without them."""
+    drawn = draw(point)
     lines = [
         f"* {TITLE}",
         f"* Generated by the sizer ({command}). Edit the sizer's targets, not this file.",
+        "* Each MOS is ng fingers of w/ng; the pair is drawn as a common-centroid ABBA quad.",
         "",
-        ".subckt kc_opamp vdda vss ibias inp inn out",
-        "",
-        "* bias diode, takes the 10 uA from the bench",
-        why("m8"),
-        device("m8", "ibias", "ibias", "vdda", "vdda", "pmos", point["w8"], point["lb"]),
-        "",
-        "* tail source",
-        why("m5"),
-        device("m5", "tail", "ibias", "vdda", "vdda", "pmos", point["w5"], point["lb"]),
-        "",
-        "* input pair, well on the common source",
-        why("m1"),
-        device("m1", "d1", "inn", "tail", "tail", "pmos", point["w1"], point["l1"]),
-        device("m2", "d2", "inp", "tail", "tail", "pmos", point["w1"], point["l1"]),
-        "",
-        "* mirror load",
-        why("m3"),
-        device("m3", "d1", "d1", "vss", "vss", "nmos", point["w3"], point["l3"]),
-        device("m4", "d2", "d1", "vss", "vss", "nmos", point["w3"], point["l3"]),
-        "",
-        "* second stage",
-        why("m6"),
-        device("m6", "out", "d2", "vss", "vss", "nmos", point["w6"], point["l6"]),
-        why("m7"),
-        device("m7", "out", "ibias", "vdda", "vdda", "pmos", point["w7"], point["lb"]),
-        "",
-        "* compensation, bottom plate on the output",
-        why("rz"),
-        f"xrz d2 cz vss rppd w={um(RPPD_WIDTH)} l={rz_length:.3f}u",
-        why("cc"),
-        f"xcc cz out cap_cmim w={side:.3f}u l={side:.3f}u",
-        f"cbottom out vss {bottom * 1e15:.2f}f",
-        "",
-        "* wire estimates, 0.1 fF per um of route",
+        f".subckt kc_opamp {' '.join(PORTS)}",
     ]
-    for net, route in ROUTES.items():
-        lines.append(f"cwire_{net} {net} vss {WIRE_PER_UM * route * 1e15:.1f}f")
+    for device in DEVICES:
+        if device.group:
+            lines += ["", f"* {device.group}"]
+        lines.append("* " + reasons.get(device.name, "no constraint binds"))
+        lines.append(device_line(device, drawn[device.name]))
+    if with_estimates:
+        lines += [""] + estimates(drawn)
     lines += ["", ".ends kc_opamp", ""]
     return "\n".join(lines)

@@ -1,26 +1,18 @@
-# Two-stage Miller op-amp as a sequence of geometric programs
+# Two-stage Miller op-amp as a sequence of robust geometric programs
 
 import math
 from dataclasses import dataclass
 
+from . import netlist
+from .devices import BY_NAME, DEVICES, MOS, VARIABLES
 from .gp import Program, condense, constant, variable
-from .spice import NOISE_HZ, OperatingPointError
+from .spice import FLICKER_HZ, INVERSION_FLOOR, NOISE_HZ, THERMAL_HZ, OperatingPointError, middle
 
 BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
 
-VARIABLES = ("w1", "l1", "w3", "l3", "w5", "w6", "l6", "w7", "w8", "lb", "cc", "rz")
-
-# device -> (width, length) variables; m2 and m4 share the sizes of m1 and m3
-GEOMETRY = {
-    "m1": ("w1", "l1"), "m2": ("w1", "l1"), "m3": ("w3", "l3"), "m4": ("w3", "l3"),
-    "m5": ("w5", "lb"), "m6": ("w6", "l6"), "m7": ("w7", "lb"), "m8": ("w8", "lb"),
-}
-
-# sizes a device's comment reports on
-DEVICE_VARIABLES = {
-    "m1": ("w1", "l1"), "m3": ("w3", "l3"), "m5": ("w5", "lb"), "m6": ("w6", "l6"),
-    "m7": ("w7", "lb"), "m8": ("w8", "lb"), "rz": ("rz",), "cc": ("cc",),
-}
+# refitted corrections outside this range mean the model no longer describes the circuit
+CORRECTION_RANGE = (0.25, 4.0)
 
 # a starting point far enough from any corner of the box
 START = {
@@ -42,15 +34,17 @@ class DeviceFit:
     drain_cap: float           # cdd per width
 
 
-def fit_device(values, width, length):
+def fit_device(values, width, length, where=""):
     current = abs(values["ids"])
     overdrive = abs(values["vgs"]) - abs(values["vth"])
-    if overdrive < 0.02:
-        overdrive = 0.02
+    if overdrive < INVERSION_FLOOR:
+        raise OperatingPointError(
+            f"{where}overdrive {1e3 * overdrive:.1f} mV, below the fit's inversion floor of "
+            f"{1e3 * INVERSION_FLOOR:.0f} mV, so its square-law constants cannot be fitted")
     vds = abs(values["vds"])
     gds = values["gds"]
     if gds * vds >= 0.9 * current:
-        raise OperatingPointError("a device has left saturation (gds Vds near its current), "
+        raise OperatingPointError(f"{where}has left saturation (gds Vds near its current), "
                                   "so its (1 + lambda Vds) factor cannot be fitted")
     channel = current / (current - gds * vds)
     modulation = gds / (current - gds * vds) * length
@@ -69,214 +63,337 @@ def fit_device(values, width, length):
 
 @dataclass
 class Fit:
-    devices: dict
+    """One corner's refitted constants."""
+    corner: object
+    devices: dict          # device -> DeviceFit at the middle output level
+    second: dict           # (level, device) -> DeviceFit of m6 and m7 at each level
     tail_ratio: float      # I5 over I8 (W5/W8)
-    load_ratio: float      # I7 over I8 (W7/W8)
+    load_ratio: dict       # level -> I7 over I8 (W7/W8)
     flicker_pair: float    # input-referred flicker of the pair, V^2 m^2 (times 1/f)
     flicker_mirror: float  # the mirror's, referred through (gm3/gm1)^2
+    thermal_factor: float  # input-referred white noise over 16 kT / (3 gm1) (1 + gm3/gm1)
+    rz_factor: float       # Rz at this corner over the sizer's rz
+    cc_factor: float       # Cc at this corner over the sizer's cc
+    gain_factor: dict      # level -> ngspice gain over gm2 gm6 / ((gds2 + gds4)(gds6 + gds7))
+    ugf_factor: dict       # level -> ngspice unity-gain frequency over gm2 / (2 pi cc)
 
 
-def refit(point, operating_point, targets, conditions):
-    """Refit every device's constants from ngspice; m6 and m7 take their worst output level."""
-    middle = conditions.levels[len(conditions.levels) // 2]
+def white_noise(noise, name):
+    """White floor of a density at THERMAL_HZ, with flicker of fitted slope taken off."""
+    low, high = NOISE_HZ[0], NOISE_HZ[1]
+    density = {hz: noise[(hz, name)] ** 2 for hz in (low, high, THERMAL_HZ)}
+    white = density[THERMAL_HZ]
+    for _ in range(20):
+        slope = math.log((density[low] - white) / (density[high] - white)) / math.log(high / low)
+        flicker = (density[high] - white) * (high / THERMAL_HZ) ** slope
+        white = density[THERMAL_HZ] - flicker
+    return white
+
+
+def check_correction(value, what, where):
+    low, high = CORRECTION_RANGE
+    if not low <= value <= high:
+        raise OperatingPointError(f"{where}the refitted {what} is {value:.3g}, outside {low:g} to "
+                                  f"{high:g}, so the model no longer describes the circuit")
+    return value
+
+
+def refit(point, operating_point, targets, conditions, corner):
+    """Refit every device's constants at one corner; m6 and m7 also at each output level."""
+    levels = conditions.levels
+    centre = middle(levels)
+    where = f"{corner.name}, "
     devices = {}
-    for device, (width, length) in GEOMETRY.items():
-        level = middle
-        if device in ("m6", "m7"):
-            level = max(conditions.levels,
-                        key=lambda lv: operating_point.devices[(lv, device)]["gds"])
-        values = operating_point.devices[(level, device)]
-        devices[device] = fit_device(values, point[width], point[length])
-    currents = {d: abs(operating_point.devices[(middle, d)]["ids"]) for d in ("m5", "m7", "m8")}
-    tail_ratio = currents["m5"] / currents["m8"] / (point["w5"] / point["w8"])
-    load_ratio = currents["m7"] / currents["m8"] / (point["w7"] / point["w8"])
-    # flicker constants from the input-referred share of each device at NOISE_HZ
+    for device in MOS:
+        values = operating_point.devices[(centre, device.name)]
+        devices[device.name] = fit_device(values, point[device.width], point[device.length],
+                                          f"{where}{centre} V: {device.name} ")
+    second = {}
+    for level in levels:
+        for name in ("m6", "m7"):
+            device = BY_NAME[name]
+            second[(level, name)] = fit_device(operating_point.devices[(level, name)], point[device.width],
+                                               point[device.length], f"{where}{level} V: {name} ")
+
+    # mirror ratios over their width ratios; the second stage's at each level, since its
+    # current moves with the load's drain voltage
+    ops = {d.name: operating_point.devices[(centre, d.name)] for d in MOS}
+    bias = abs(ops["m8"]["ids"])
+    tail_ratio = abs(ops["m5"]["ids"]) / bias / (point["w5"] / point["w8"])
+    load_ratio = {level: abs(operating_point.devices[(level, "m7")]["ids"]) / bias / (point["w7"] / point["w8"])
+                  for level in levels}
+
+    # flicker constants from the input-referred share of each device at FLICKER_HZ
     noise = operating_point.noise
-    to_input = (noise["input"] / noise["output"]) ** 2
-    pair = (noise["m1"] ** 2 + noise["m2"] ** 2) * to_input
-    mirror = (noise["m3"] ** 2 + noise["m4"] ** 2) * to_input
-    middle_values = {d: operating_point.devices[(middle, d)] for d in ("m2", "m3")}
-    gm_ratio = middle_values["m3"]["gm"] / middle_values["m2"]["gm"]
-    flicker_pair = pair * NOISE_HZ * point["w1"] * point["l1"]
-    flicker_mirror = mirror * NOISE_HZ * point["w3"] * point["l3"] / gm_ratio ** 2
-    return Fit(devices, tail_ratio, load_ratio, flicker_pair, flicker_mirror)
+    to_input = (noise[(FLICKER_HZ, "input")] / noise[(FLICKER_HZ, "output")]) ** 2
+    pair = (noise[(FLICKER_HZ, "m1")] ** 2 + noise[(FLICKER_HZ, "m2")] ** 2) * to_input
+    mirror = (noise[(FLICKER_HZ, "m3")] ** 2 + noise[(FLICKER_HZ, "m4")] ** 2) * to_input
+    gm_ratio = ops["m3"]["gm"] / ops["m2"]["gm"]
+    flicker_pair = pair * FLICKER_HZ * point["w1"] * point["l1"]
+    flicker_mirror = mirror * FLICKER_HZ * point["w3"] * point["l3"] / gm_ratio ** 2
+
+    # thermal factor from the white floor of the same noise run
+    kt = BOLTZMANN * (ZERO_CELSIUS + corner.temp)
+    modelled = 16 * kt / (3 * ops["m2"]["gm"]) * (1 + gm_ratio)
+    thermal_factor = check_correction(white_noise(noise, "input") / modelled, "thermal noise factor",
+                                      f"{where}")
+
+    # passives at this corner, from their probes
+    rz_factor = operating_point.probes["rz"] / point["rz"]
+    cc_factor = operating_point.probes["cc"] / point["cc"]
+
+    # corrections of gain and unity-gain frequency against the AC run
+    gain_factor, ugf_factor = {}, {}
+    for level in levels:
+        op6, op7 = operating_point.devices[(level, "m6")], operating_point.devices[(level, "m7")]
+        small_signal = ops["m2"]["gm"] * op6["gm"] / (
+            (ops["m2"]["gds"] + ops["m4"]["gds"]) * (op6["gds"] + op7["gds"]))
+        gain_factor[level] = check_correction(
+            10 ** (operating_point.gain_db[level] / 20) / small_signal, "gain correction",
+            f"{where}{level} V: ")
+        ugf_factor[level] = check_correction(
+            operating_point.ugf_hz[level] * 2 * math.pi * point["cc"] / ops["m2"]["gm"],
+            "unity-gain correction", f"{where}{level} V: ")
+    return Fit(corner, devices, second, tail_ratio, load_ratio, flicker_pair, flicker_mirror,
+               thermal_factor, rz_factor, cc_factor, gain_factor, ugf_factor)
 
 
 class Model:
-    """Monomials of currents, overdrives and small-signal parameters for one fit."""
+    """Monomials of currents, overdrives and small-signal parameters at one corner."""
 
     def __init__(self, fit, conditions):
         self.fit = fit
+        self.corner = fit.corner
         self.conditions = conditions
         v = {name: variable(name) for name in VARIABLES}
         self.v = v
         ibias = constant(conditions.ibias)
         self.i5 = ibias * (v["w5"] / v["w8"]) * fit.tail_ratio
-        self.i7 = ibias * (v["w7"] / v["w8"]) * fit.load_ratio
-        self.current = {"m1": self.i5 * 0.5, "m2": self.i5 * 0.5, "m3": self.i5 * 0.5,
-                        "m4": self.i5 * 0.5, "m5": self.i5, "m6": self.i7, "m7": self.i7,
-                        "m8": ibias}
+        self.second = {level: ibias * (v["w7"] / v["w8"]) * ratio for level, ratio in fit.load_ratio.items()}
+        self.i7 = self.second[middle(conditions.levels)]
+        self.currents = {"m1": self.i5 * 0.5, "m2": self.i5 * 0.5, "m3": self.i5 * 0.5,
+                         "m4": self.i5 * 0.5, "m5": self.i5, "m8": ibias}
+        self.rz = v["rz"] * fit.rz_factor
+        self.cc = v["cc"] * fit.cc_factor
+
+    def constants(self, device, level=None):
+        if level is not None and (level, device) in self.fit.second:
+            return self.fit.second[(level, device)]
+        return self.fit.devices[device]
+
+    def current(self, device, level=None):
+        if device in ("m6", "m7"):
+            return self.second[level] if level is not None else self.i7
+        return self.currents[device]
 
     def ratio(self, device):
-        width, length = GEOMETRY[device]
-        return self.v[width] / self.v[length]
+        sizes = BY_NAME[device]
+        return self.v[sizes.width] / self.v[sizes.length]
 
-    def overdrive(self, device):
-        f = self.fit.devices[device]
-        return (self.current[device] / (self.ratio(device) * f.transconductance * f.channel)) ** 0.5
+    def overdrive(self, device, level=None):
+        f = self.constants(device, level)
+        return (self.current(device, level) / (self.ratio(device) * f.transconductance * f.channel)) ** 0.5
 
-    def saturation(self, device):
-        return self.overdrive(device) * self.fit.devices[device].saturation
+    def saturation(self, device, level=None):
+        return self.overdrive(device, level) * self.constants(device, level).saturation
 
-    def gm(self, device):
-        f = self.fit.devices[device]
-        return (self.ratio(device) * self.current[device] * f.transconductance * f.channel) ** 0.5 \
+    def gm(self, device, level=None):
+        f = self.constants(device, level)
+        return (self.ratio(device) * self.current(device, level) * f.transconductance * f.channel) ** 0.5 \
             * (2 * f.gm_factor)
 
-    def gds(self, device):
-        f = self.fit.devices[device]
-        return self.current[device] / self.v[GEOMETRY[device][1]] * (f.modulation / f.channel)
+    def gds(self, device, level=None):
+        f = self.constants(device, level)
+        return self.current(device, level) / self.v[BY_NAME[device].length] * (f.modulation / f.channel)
 
-    def vth(self, device):
-        return self.fit.devices[device].vth
+    def vth(self, device, level=None):
+        return self.constants(device, level).vth
 
     def gate_cap(self, device):
-        width, length = GEOMETRY[device]
-        return self.v[width] * self.v[length] * self.fit.devices[device].gate_cap
+        sizes = BY_NAME[device]
+        return self.v[sizes.width] * self.v[sizes.length] * self.fit.devices[device].gate_cap
 
-    def drain_cap(self, device):
-        return self.v[GEOMETRY[device][0]] * self.fit.devices[device].drain_cap
+    def drain_cap(self, device, level=None):
+        return self.v[BY_NAME[device].width] * self.constants(device, level).drain_cap
 
     def first_node(self, wires):
         return self.gate_cap("m6") + self.drain_cap("m2") + self.drain_cap("m4") + wires["d2"]
 
-    def output_node(self, load, wires):
-        return (constant(load) + self.drain_cap("m6") + self.drain_cap("m7") + wires["out"]
-                + self.v["cc"] * wires["bottom"])
+    def output_node(self, load, wires, level=None):
+        return (constant(load) + self.drain_cap("m6", level) + self.drain_cap("m7", level) + wires["out"]
+                + self.cc * wires["bottom"])
 
-    def gain(self, values):
-        loss = (self.gds("m2") + self.gds("m4")) * (self.gds("m6") + self.gds("m7"))
-        return (self.gm("m2") * self.gm("m6"))(values) / loss(values)
+    def gain_loss(self, level):
+        return (self.gds("m2") + self.gds("m4")) * (self.gds("m6", level) + self.gds("m7", level))
+
+    def gain_product(self, level):
+        return self.gm("m2") * self.gm("m6", level) * self.fit.gain_factor[level]
+
+    def ugf(self, level):
+        return self.gm("m2") * (self.fit.ugf_factor[level] / (2 * math.pi)) / self.v["cc"]
+
+    def gain(self, values, level):
+        return self.gain_product(level)(values) / self.gain_loss(level)(values)
+
+
+def aimed(targets, name):
+    """A checked target moved by its aim, so that ngspice meets it at a converged point."""
+    aim = targets["aim"]
+    if name == "gain_db":
+        return targets[name] + aim["gain_db"]
+    if name == "margin_v":
+        return targets[name] + aim["margin_v"]
+    return targets[name] * (1 + aim["ratio"])
 
 
 # The constraints follow P. Mandal and V. Visvanathan, "A new Approach for CMOS Op-Amp
-# Synthesis", sections 4.2 and 4.3, and the refit between programs follows its section 5.
-def build(point, fit, targets, conditions, step):
-    """One convex program, with signomial headroom terms condensed about the last point."""
-    model = Model(fit, conditions)
-    v = model.v
+# Synthesis", sections 4.2 and 4.3, written once for each corner, and the refit between
+# programs follows its section 5.
+def build(point, fits, targets, conditions, region):
+    """One convex program over every corner, with signomial headroom terms condensed about the
+    last point, inside a trust region of the given factor (None for the whole box)."""
     program = Program(list(VARIABLES))
+    models = {name: Model(fit, conditions) for name, fit in fits.items()}
+    v = models[conditions.objective].v
+    levels = conditions.levels
     wires = {"d2": constant(targets["wire_d2"]), "out": constant(targets["wire_out"]),
              "bottom": targets["mim_bottom_share"]}
 
     def le_signomial(name, lhs, rhs):
         program.add_le(name, lhs, condense(rhs, point))
 
-    # objective: gate area in um2 plus current in uA
+    # Objective at tt: gate area in um2 plus current in uA. A small price on the area of Rz and
+    # Cc gives them a unique optimum, since no other term of the objective holds them.
+    objective = models[conditions.objective]
     area = None
-    for device, (width, length) in GEOMETRY.items():
-        term = v[width] * v[length]
+    for device in MOS:
+        term = v[device.width] * v[device.length]
         area = term if area is None else area + term
+    passives = (v["cc"] * (1.0 / netlist.MIM_AREA)
+                + v["rz"] * (netlist.RPPD_WIDTH_NM / 1000 * (netlist.RPPD_WIDTH_NM / 1000
+                                                              + netlist.RPPD_WIDTH_BIAS_UM) / netlist.RPPD_SHEET))
     program.objective = (area * (targets["area_weight"] * 1e12)
-                         + (model.i5 + model.i7) * (targets["current_weight"] * 1e6))
+                         + (objective.i5 + objective.i7) * (targets["current_weight"] * 1e6)
+                         + passives * targets["passive_weight"])
+    program.add_le(f"current@{conditions.objective}", objective.i5 + objective.i7,
+                   targets["current_ua"] * 1e-6)
 
-    # gain
-    gain = 10 ** (targets["gain_db"] / 20)
-    program.add_le("gain", (model.gds("m2") + model.gds("m4")) * (model.gds("m6") + model.gds("m7"))
-                   * gain, model.gm("m2") * model.gm("m6"))
+    gain = 10 ** (aimed(targets, "gain_db") / 20)
+    gbw = aimed(targets, "gbw_hz")
+    slew = aimed(targets, "slew_v_per_us") * 1e6
+    margin = aimed(targets, "margin_v")
+    for corner in conditions.corners:
+        model = models[corner.name]
+        at = f"@{corner.name}"
+        first = model.first_node(wires)
+        cc = model.cc
 
-    # bandwidth and slew
-    gbw = 2 * math.pi * targets["gbw_hz"]
-    program.add_le("gbw", v["cc"] * gbw, model.gm("m2"))
-    slew = targets["slew_v_per_us"] * 1e6
-    program.add_le("slew_first", v["cc"] * slew, model.i5)
-    load = model.output_node(targets["load_amplify"], wires)
-    program.add_le("slew_second", (load + v["cc"]) * slew, model.i7)
+        # gain and unity-gain frequency at every output level
+        for level in levels:
+            here = f"{at}:{level:.2f}V"
+            program.add_le("gain" + here, model.gain_loss(level) * gain, model.gain_product(level))
+            program.add_le("gbw" + here, gbw, model.ugf(level))
 
-    # second pole against both loops' crossover
-    first = model.first_node(wires)
-    for name, beta, factor, load_value in (
-            ("pole_amplify", targets["beta"], targets["pole_factor_amplify"], targets["load_amplify"]),
-            ("pole_reset", 1.0, targets["pole_factor_reset"], targets["load_reset"])):
-        loaded = model.output_node(load_value, wires)
-        program.add_le(name, (loaded + first + loaded * first / v["cc"]) * model.gm("m2")
-                       * (beta * factor) / (v["cc"] * model.gm("m6")), 1.0)
+            # second pole against both loops' crossover
+            for name, beta, factor, load in (
+                    ("pole_amplify", targets["beta"], targets["pole_factor_amplify"], targets["load_amplify"]),
+                    ("pole_reset", 1.0, targets["pole_factor_reset"], targets["load_reset"])):
+                loaded = model.output_node(load, wires, level)
+                program.add_le(name + here, (loaded + first + loaded * first / cc) * model.gm("m2")
+                               * (beta * factor) / (cc * model.gm("m6", level)), 1.0)
 
-    # nulling resistor: zero on the second pole, its own pole far out
-    ratio = 1.0 + load / v["cc"]
-    program.add_le("zero_low", ratio / (model.gm("m6") * v["rz"]), 1.0)
-    le_signomial("zero_high", v["rz"] * model.gm("m6"), ratio * targets["zero_spread"])
-    program.add_le("pole_nulling", model.gm("m2") * v["rz"] * first * targets["pole_factor_nulling"]
-                   / v["cc"], 1.0)
+            # nulling zero at or beyond the second pole
+            loaded = model.output_node(targets["load_amplify"], wires, level)
+            program.add_le("zero_low" + here, (1.0 + loaded / cc) / (model.gm("m6", level) * model.rz), 1.0)
 
-    # noise after CDS, input-referred, thermal plus flicker plus hold kT/C
-    temperature = 273.15 + targets["noise_temp_c"]
-    kt = BOLTZMANN * temperature
-    gain_cds = targets["cds_gain"]
-    thermal = (constant(1.0) + model.gm("m3") / model.gm("m2")) / v["cc"] * (
-        2 * 4 * kt / (3 * targets["beta"] * gain_cds ** 2))
-    noise_gain = 1.0 / (targets["beta"] * gain_cds)
-    flicker = (v["w1"] * v["l1"]) ** -1 * (fit.flicker_pair * noise_gain ** 2
-                                           * targets["flicker_weight"]) + \
-        (model.gm("m3") / model.gm("m2")) ** 2 * (v["w3"] * v["l3"]) ** -1 * (
-            fit.flicker_mirror * noise_gain ** 2 * targets["flicker_weight"])
-    hold = 2 * kt / targets["hold_cap"] / gain_cds ** 2
-    budget = (targets["noise_uv"] * 1e-6) ** 2 - hold
-    if budget <= 0:
-        raise ValueError("the hold capacitor's kT/C alone exceeds the noise target")
-    program.add_le("noise", thermal + flicker, budget)
-    program.add_le("mirror_gm", model.gm("m3"), model.gm("m2"))
+        # slew of both stages
+        program.add_le("slew_first" + at, cc * slew, model.i5)
+        program.add_le("slew_second" + at, (model.output_node(targets["load_amplify"], wires) + cc) * slew,
+                       model.i7)
 
-    # headroom at the lowest supply
-    margin = targets["margin_v"]
-    vdd = conditions.vdd
-    vcm_low = conditions.vref - targets["cm_range_v"]
-    vcm_high = conditions.vref + targets["cm_range_v"]
-    top = vdd - vcm_high - model.vth("m1") - margin
-    if top <= 0:
-        raise ValueError(f"no headroom for the tail source: {top:.3f} V left at the top of the input range")
-    program.add_le("sat_m5", model.saturation("m5") + model.overdrive("m1"), top)
-    gate_pair = constant(vcm_low + model.vth("m1")) + model.overdrive("m1")
-    le_signomial("sat_m1", constant(model.vth("m3") + margin) + model.overdrive("m3")
-                 + model.saturation("m1"), gate_pair)
-    second_gate = constant(model.vth("m6")) + model.overdrive("m6")
-    le_signomial("sat_m2", second_gate + model.saturation("m2") + margin, gate_pair)
-    le_signomial("sat_m4", model.saturation("m4") + margin, second_gate)
-    mirror_gate = constant(model.vth("m3")) + model.overdrive("m3")
-    le_signomial("offset_high", second_gate, mirror_gate + targets["offset_v"])
-    le_signomial("offset_low", mirror_gate, second_gate + targets["offset_v"])
-    program.add_le("swing_high", model.saturation("m7") + margin, vdd - targets["out_high_v"])
-    program.add_le("swing_low", model.saturation("m6") + margin, targets["out_low_v"])
-    for device in ("m1", "m3", "m5", "m6", "m7", "m8"):
-        floor = targets["overdrive_pair_v"] if device == "m1" else targets["overdrive_v"]
-        program.add_le(f"inversion_{device}", constant(floor), model.overdrive(device))
+        # plateau above the zero, and the nulling resistor's own pole far out
+        program.add_le("plateau" + at, model.gm("m2") * model.rz * targets["beta"], targets["plateau_max"])
+        program.add_le("pole_nulling" + at, model.gm("m2") * model.rz * first * targets["pole_factor_nulling"]
+                       / cc, 1.0)
 
-    # supply current
-    program.add_le("current", model.i5 + model.i7, targets["current_ua"] * 1e-6)
+        # noise after CDS, input-referred, thermal plus flicker plus hold kT/C
+        kt = BOLTZMANN * (ZERO_CELSIUS + corner.temp)
+        gain_cds = targets["cds_gain"]
+        thermal = (constant(1.0) + model.gm("m3") / model.gm("m2")) / cc * (
+            model.fit.thermal_factor * 2 * 4 * kt / (3 * targets["beta"] * gain_cds ** 2))
+        noise_gain = 1.0 / (targets["beta"] * gain_cds)
+        flicker = (v["w1"] * v["l1"]) ** -1 * (model.fit.flicker_pair * noise_gain ** 2
+                                               * targets["flicker_weight"]) + \
+            (model.gm("m3") / model.gm("m2")) ** 2 * (v["w3"] * v["l3"]) ** -1 * (
+                model.fit.flicker_mirror * noise_gain ** 2 * targets["flicker_weight"])
+        hold = 2 * kt / targets["hold_cap"] / gain_cds ** 2
+        budget = (targets["noise_uv"] * 1e-6) ** 2 - hold
+        if budget <= 0:
+            raise ValueError(f"the hold capacitor's kT/C alone exceeds the noise target at {corner.name}")
+        program.add_le("noise" + at, thermal + flicker, budget)
+        program.add_le("mirror_gm" + at, model.gm("m3"), model.gm("m2"))
 
-    # size box, and the trust region about the last point unless step is None
+        # headroom of the input range and the output swing at this corner's supply
+        vdd = corner.vdd
+        vcm_low = conditions.vref - targets["cm_range_v"]
+        vcm_high = conditions.vref + targets["cm_range_v"]
+        top = vdd - vcm_high - model.vth("m1") - margin
+        if top <= 0:
+            raise ValueError(f"no headroom for the tail source at {corner.name}: {top:.3f} V left "
+                             f"at the top of the input range")
+        program.add_le("sat_m5" + at, model.saturation("m5") + model.overdrive("m1"), top)
+        gate_pair = constant(vcm_low + model.vth("m1")) + model.overdrive("m1")
+        le_signomial("sat_m1" + at, constant(model.vth("m3") + margin) + model.overdrive("m3")
+                     + model.saturation("m1"), gate_pair)
+        second_gate = constant(model.vth("m6")) + model.overdrive("m6")
+        le_signomial("sat_m2" + at, second_gate + model.saturation("m2") + margin, gate_pair)
+        le_signomial("sat_m4" + at, model.saturation("m4") + margin, second_gate)
+        mirror_gate = constant(model.vth("m3")) + model.overdrive("m3")
+        le_signomial("offset_high" + at, second_gate, mirror_gate + targets["offset_v"])
+        le_signomial("offset_low" + at, mirror_gate, second_gate + targets["offset_v"])
+        high, low = max(levels), min(levels)
+        if vdd - high <= margin:
+            raise ValueError(f"no headroom for the load at {corner.name}: {vdd - high:.3f} V above the top level")
+        program.add_le("swing_high" + at, model.saturation("m7", high) + margin, vdd - high)
+        program.add_le("swing_low" + at, model.saturation("m6", low) + margin, low)
+        for device in ("m1", "m3", "m5", "m6", "m7", "m8"):
+            floor = targets["overdrive_pair_v"] if device == "m1" else targets["overdrive_v"]
+            program.add_le(f"inversion_{device}{at}", constant(floor), model.overdrive(device))
+
+    # size box, and the trust region about the last point unless region is None
     for name in VARIABLES:
         low, high = targets["bounds"][name]
-        if step is not None:
-            low = max(low, min(point[name] / step, high))
-            high = min(high, max(point[name] * step, low))
+        if region is not None:
+            low = max(low, min(point[name] / region, high))
+            high = min(high, max(point[name] * region, low))
         program.add_bounds(name, low, high)
-    return program, model
+    return program, models
 
 
-def predict(model, values):
-    """Predicted worst open-loop gain (dB) and unity-gain frequency (Hz) at a solution."""
-    gain = model.gain(values)
-    ugf = model.gm("m2")(values) / (2 * math.pi * values["cc"])
-    return 20 * math.log10(gain), ugf
+def predict(models, values, levels):
+    """Predicted gain (dB) and unity-gain frequency (Hz) at each corner and level of a solution."""
+    predictions = {}
+    for name, model in models.items():
+        for level in levels:
+            predictions[(name, level)] = (20 * math.log10(model.gain(values, level)),
+                                          model.ugf(level)(values))
+    return predictions
 
 
-def binding(solution, program, tolerance=1e-3):
-    """Name the active constraints that each device's sizes appear in."""
+def binding(solution, program, shown=4):
+    """Name the constraints that price each device's sizes, largest multiplier first."""
     constraints = program.constraints
-    active = solution.active(tolerance)
+    multipliers = solution.multipliers
+    largest = max(multipliers.values(), default=0.0)
     reasons = {}
-    for device, names in DEVICE_VARIABLES.items():
-        found = [c for c in active if set(names) & set(constraints[c].variables)]
-        reasons[device] = ("binding: " + ", ".join(found)) if found else "no constraint binds"
+    for device in DEVICES:
+        names = {device.width, device.length} - {""}
+        found = sorted((name for name, weight in multipliers.items()
+                        if weight > 1e-4 * largest and names & set(constraints[name].variables)),
+                       key=lambda name: -multipliers[name])
+        if not found:
+            reasons[device.name] = "no constraint binds"
+            continue
+        more = f" and {len(found) - shown} more" if len(found) > shown else ""
+        reasons[device.name] = "binding: " + ", ".join(found[:shown]) + more
     return reasons
