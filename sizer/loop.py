@@ -5,6 +5,7 @@ import os
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist, opamp, spice
@@ -23,12 +24,21 @@ TRUST_SHRINK = 0.5     # on the log of the factor
 TRUST_GROW = 1.5
 INSIDE = 0.999         # a step this far out counts as on the region's edge
 ERROR_FLOOR = 0.005    # prediction errors (log ratio) below this never shrink the region
+ONWARD = 0.0           # cosine of two steps that count as one direction
 
 DEFAULT_JOBS = 2
 
 
 class SizingError(RuntimeError):
     """The sizer stopped without a design it can stand behind."""
+
+
+@dataclass
+class Result:
+    point: dict        # drawn sizes, as written
+    reasons: dict      # device -> its binding constraints
+    cost: float        # objective without the proximal term
+    iterations: int
 
 
 def load_targets(path):
@@ -69,8 +79,12 @@ def show(point):
 
 
 def probes_of(point):
+    """Drawn sizes of the passives and the MOS, for the probes and device copies of the deck."""
     drawn = netlist.draw(point)
-    return {name: (drawn[name].width_nm, drawn[name].length_nm) for name in ("rz", "cc")}
+    probes = {name: (drawn[name].width_nm, drawn[name].length_nm) for name in ("rz", "cc")}
+    probes["mos"] = {device.name: (drawn[device.name].width_nm * 1e-9, drawn[device.name].length_nm * 1e-9,
+                                   drawn[device.name].fingers) for device in MOS}
+    return probes
 
 
 def simulate_with_ngspice(conditions, work, command, jobs=DEFAULT_JOBS):
@@ -118,17 +132,20 @@ def check(operating_points, targets, conditions):
                     misses.append(f"saturation margin of {name} at {level} V, {corner.name}: "
                                   f"{1e3 * value:.0f} mV against {1e3 * targets['margin_v']:.0f} mV")
 
-        # slew from the op point's currents and the output node's capacitance
-        centre = op.devices
+        # gain-bandwidth and slew from the op point's gm, currents and the output node's capacitance
         level = spice.middle(conditions.levels)
-        tail = abs(centre[(level, "m5")]["ids"])
-        second = abs(centre[(level, "m7")]["ids"])
-        bottom = cc * targets["mim_bottom_share"]
-        output = (targets["load_amplify"] + abs(centre[(level, "m6")]["cdd"]) + abs(centre[(level, "m7")]["cdd"])
-                  + wires + bottom)
+        values = {name: op.devices[(level, name)] for name in ("m2", "m5", "m6", "m7")}
+        gbw = values["m2"]["gm"] / (2 * math.pi * cc)
+        tail = abs(values["m5"]["ids"])
+        second = abs(values["m7"]["ids"])
+        output = (targets["load_amplify"] + abs(values["m6"]["cdd"]) + abs(values["m7"]["cdd"])
+                  + wires + cc * targets["mim_bottom_share"])
         slew = min(tail / cc, second / (output + cc)) / 1e6
-        rows.append(f"  {corner.name:8s} slew {slew:5.1f} V/us (first stage {tail / cc / 1e6:5.1f}, "
-                    f"second {second / (output + cc) / 1e6:5.1f})")
+        rows.append(f"  {corner.name:8s} gm1/Cc {gbw / 1e6:6.2f} MHz  slew {slew:5.1f} V/us "
+                    f"(first stage {tail / cc / 1e6:5.1f}, second {second / (output + cc) / 1e6:5.1f})")
+        if gbw < targets["gbw_hz"]:
+            misses.append(f"gain-bandwidth gm1/Cc at {corner.name}: {gbw / 1e6:.2f} MHz "
+                          f"against {targets['gbw_hz'] / 1e6:g} MHz")
         if slew < targets["slew_v_per_us"]:
             misses.append(f"slew at {corner.name}: {slew:.1f} V/us against {targets['slew_v_per_us']} V/us")
     return rows, misses
@@ -160,15 +177,15 @@ def cosine(first, second):
     return dot / norms if norms > 0 else 0.0
 
 
-def solve_within(point, fits, targets, conditions, region, iteration, log):
+def solve_within(point, drawn, fits, targets, conditions, region, iteration, log):
     """Solve inside the trust region, or take the least-violation point there when the region
     shuts out every feasible point; returns the values, the solution and whether it is optimal."""
-    program, models = opamp.build(point, fits, targets, conditions, region)
+    program, models = opamp.build(point, fits, targets, conditions, region, drawn)
     try:
         solution = solve(program, start=point)
         return solution.values, solution, program, models, True
     except Infeasible as error:
-        whole, _ = opamp.build(point, fits, targets, conditions, None)
+        whole, _ = opamp.build(point, fits, targets, conditions, None, drawn)
         try:
             solve(whole, start=point)
         except Infeasible as whole_error:
@@ -191,38 +208,44 @@ def longest(step):
 
 
 def size(conditions, targets, simulate, log=print, start=None):
-    """Run the sequence until it converges; return the point, its reasons, the solution and the
-    iteration count."""
-    point = netlist.snap(dict(start or opamp.START))
-    log(f"start: {show(point)}")
-    operating_points = simulate(point, 0)
-    fits = refit_all(point, operating_points, targets, conditions)
-    history = [point]
+    """Run the sequence until it converges; return the drawn point, its reasons, the solution
+    and the iteration count.
+
+    Each program is centred on the last solution, and ngspice runs its snapped sizes, to which
+    the fit belongs. Centring on the snapped sizes instead would make the grid's rounding a
+    step of its own, which the region then chases."""
+    point = dict(start or opamp.START)
+    drawn = netlist.snap(point)
+    log(f"start: {show(drawn)}")
+    operating_points = simulate(drawn, 0)
+    fits = refit_all(drawn, operating_points, targets, conditions)
+    history = [drawn]
     region = TRUST_START
-    previous_step, previous_error = None, None
+    previous_step, previous_error, previous_reversal = None, None, False
     misses = []
 
     for iteration in range(1, MAX_ITERATIONS + 1):
         values, solution, program, models, optimal = solve_within(
-            point, fits, targets, conditions, region, iteration, log)
+            point, drawn, fits, targets, conditions, region, iteration, log)
         step = log_step(values, point)
 
         # A step that reverses the last one jumped over the fixed point, so solve again in a
         # region half as long as the last step, which lands between the two.
-        if (optimal and previous_step is not None and cosine(step, previous_step) < 0.0
-                and longest(step) > math.log1p(SIZE_TOLERANCE)):
+        reversed_step = (optimal and previous_step is not None and cosine(step, previous_step) < 0.0
+                         and longest(step) > math.log(TRUST_MIN))
+        if reversed_step:
             region = max(TRUST_MIN, min(region, math.exp(TRUST_SHRINK * longest(previous_step))))
             log(f"iteration {iteration:2d}: the step reversed; trust region shrinks to {region:.4f}")
             values, solution, program, models, optimal = solve_within(
-                point, fits, targets, conditions, region, iteration, log)
+                point, drawn, fits, targets, conditions, region, iteration, log)
             step = log_step(values, point)
 
         inside = optimal and longest(step) < INSIDE * math.log(region)
-        new_point = netlist.snap(values)
-        predictions = opamp.predict(models, new_point, conditions.levels)
-        new_operating_points = simulate(new_point, iteration)
-        new_fits = refit_all(new_point, new_operating_points, targets, conditions)
-        moved = size_step(new_point, point)
+        new_drawn = netlist.snap_near(values, drawn)
+        predictions = opamp.predict(models, new_drawn, conditions.levels)
+        new_operating_points = simulate(new_drawn, iteration)
+        new_fits = refit_all(new_drawn, new_operating_points, targets, conditions)
+        moved = longest(step)
         shifted = node_step(new_operating_points, operating_points)
         error = prediction_error(predictions, new_operating_points)
         rows, misses = check(new_operating_points, targets, conditions)
@@ -232,23 +255,25 @@ def size(conditions, targets, simulate, log=print, start=None):
             f"prediction error {100 * error:5.2f} %, {len(misses)} checks missed")
         report(predictions, new_operating_points, conditions, log)
 
-        # grow after an infeasible region, or when a step limited by the region predicted well;
-        # shrink when the prediction error grew
+        # Grow after an infeasible region, or when the region held back a step that goes on the
+        # way the last one went and predicted no worse; shrink when the prediction error grew.
         worse = previous_error is not None and error > max(previous_error, ERROR_FLOOR)
-        if not optimal or (not inside and not worse):
+        onward = previous_step is None or (cosine(step, previous_step) > ONWARD and not previous_reversal)
+        if not optimal or (not inside and not worse and not reversed_step and onward):
             region = min(TRUST_MAX, math.exp(math.log(region) * TRUST_GROW))
         elif worse:
             region = max(TRUST_MIN, math.exp(math.log(region) * TRUST_SHRINK))
             log(f"  trust region shrinks to {region:.4f}: the prediction error grew")
 
-        history.append(new_point)
-        point, operating_points, fits = new_point, new_operating_points, new_fits
-        previous_step, previous_error = step, error
+        history.append(new_drawn)
+        point, drawn, operating_points, fits = values, new_drawn, new_operating_points, new_fits
+        previous_step, previous_error, previous_reversal = step, error, reversed_step
         if inside and moved < math.log1p(SIZE_TOLERANCE) and shifted < NODE_TOLERANCE and not misses:
             log(f"converged after {iteration} iterations; ngspice against every target:")
             for row in rows:
                 log(row)
-            return point, opamp.binding(solution, program), solution, iteration
+            cost = opamp.objective_cost(models[conditions.objective], targets)(drawn)
+            return Result(drawn, opamp.binding(solution, program), cost, iteration)
 
     missed = ("\nngspice misses at the last point:\n  " + "\n  ".join(misses)) if misses else ""
     raise SizingError(
@@ -271,8 +296,7 @@ def main(arguments):
     command = "python3 -m sizer --targets " + options.targets
     try:
         conditions, targets = load_targets(options.targets)
-        point, reasons, solution, iterations = size(
-            conditions, targets, simulate_with_ngspice(conditions, options.work, command, options.jobs))
+        result = size(conditions, targets, simulate_with_ngspice(conditions, options.work, command, options.jobs))
     except (SizingError, spice.OperatingPointError, ValueError, RuntimeError) as error:
         print(f"sizer: {error}", file=sys.stderr)
         print("sizer: no netlist written", file=sys.stderr)
@@ -280,7 +304,8 @@ def main(arguments):
 
     output = Path(options.out)
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text(netlist.write(point, reasons, command))
-    print(f"converged: {show(point)}")
-    print(f"objective {solution.objective:.4g}; wrote {output}")
+    output.write_text(netlist.write(result.point, result.reasons, command))
+    print(f"converged: {show(result.point)}")
+    print(f"objective {result.cost:.4g} (gate area in um2 plus current in uA at {conditions.objective}); "
+          f"wrote {output}")
     return 0

@@ -97,6 +97,31 @@ def snap(point):
     return snapped
 
 
+def grid(point):
+    """One grid step of each variable at a drawn point, in its own unit."""
+    drawn = draw(point)
+    steps = {}
+    for device in DEVICES:
+        sizes = drawn[device.name]
+        if device.is_mos:
+            steps[device.width] = sizes.fingers * FINGER_GRID_NM * 1e-9
+            steps[device.length] = GRID_NM * 1e-9
+        elif device.model == "rppd":
+            steps[device.width] = rppd_resistance(sizes.length_nm + GRID_NM) - rppd_resistance(sizes.length_nm)
+        else:
+            steps[device.width] = mim_capacitance(sizes.width_nm + GRID_NM) - mim_capacitance(sizes.width_nm)
+    return steps
+
+
+def snap_near(point, drawn):
+    """Snap, but keep each drawn size that the point has not left by a whole grid step, so that
+    a point sitting between two grid values does not flip between them."""
+    steps = grid(drawn)
+    kept = {name: drawn[name] if abs(value - drawn[name]) < steps[name] else value
+            for name, value in point.items()}
+    return snap(kept)
+
+
 def um(nanometres):
     return f"{nanometres / 1000:.3f}u"
 

@@ -5,14 +5,15 @@ from dataclasses import dataclass
 
 from . import netlist
 from .devices import BY_NAME, DEVICES, MOS, VARIABLES
-from .gp import Program, condense, constant, variable
+from .gp import Monomial, Program, condense, constant, variable
+from . import spice
 from .spice import FLICKER_HZ, INVERSION_FLOOR, NOISE_HZ, THERMAL_HZ, OperatingPointError, middle
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
 
 # refitted corrections outside this range mean the model no longer describes the circuit
-CORRECTION_RANGE = (0.25, 4.0)
+CORRECTION_RANGE = (0.5, 2.0)
 
 # a starting point far enough from any corner of the box
 START = {
@@ -32,9 +33,49 @@ class DeviceFit:
     saturation: float          # Vdsat over Vov
     gate_cap: float            # cgg per gate area
     drain_cap: float           # cdd per width
+    exponents: dict = None     # quantity -> local exponents of W, L and I, from the device's copies
 
 
-def fit_device(values, width, length, where=""):
+# square-law exponents of W, L and I, which the local exponents replace about the fit point
+SQUARE_LAW = {"gm": (0.5, -0.5, 0.5), "gds": (0.0, -1.0, 1.0), "overdrive": (-0.5, 0.5, 0.5),
+              "saturation": (-0.5, 0.5, 0.5)}
+EXPONENT_LIMIT = 4.0
+
+
+def local_exponents(copies, where=""):
+    """Exponents of W, L and I of gm, gds, the overdrive and Vdsat at fixed drain voltage, from
+    copies of the device with its width, its length and its gate voltage moved."""
+    base = copies["base"]
+
+    def quantities(values):
+        return {"gm": values["gm"], "gds": values["gds"],
+                "overdrive": abs(values["vgs"]) - abs(values["vth"]), "saturation": abs(values["vdss"])}
+
+    step = math.log1p(spice.VARIANT_STEP)
+    reference = quantities(base)
+    current = abs(base["ids"])
+    slopes = {}
+    for variant, scale in (("width", step), ("length", step), ("gate", spice.GATE_STEP)):
+        moved = quantities(copies[variant])
+        ratio = abs(copies[variant]["ids"]) / current
+        if ratio <= 0 or any(value <= 0 for value in moved.values()):
+            raise OperatingPointError(f"{where}a moved copy has no current or no gain")
+        slopes[variant] = (math.log(ratio) / scale,
+                           {name: math.log(moved[name] / reference[name]) / scale for name in moved})
+
+    # hold the current: dVgs = (dlnI - I_W dlnW - I_L dlnL) / (gm / I)
+    per_volt = slopes["gate"][0]
+    exponents = {}
+    for name in reference:
+        by_gate = slopes["gate"][1][name] / per_volt
+        values = (slopes["width"][1][name] - by_gate * slopes["width"][0],
+                  slopes["length"][1][name] - by_gate * slopes["length"][0],
+                  by_gate)
+        exponents[name] = tuple(max(-EXPONENT_LIMIT, min(EXPONENT_LIMIT, value)) for value in values)
+    return exponents
+
+
+def fit_device(values, width, length, where="", copies=None):
     current = abs(values["ids"])
     overdrive = abs(values["vgs"]) - abs(values["vth"])
     if overdrive < INVERSION_FLOOR:
@@ -58,6 +99,7 @@ def fit_device(values, width, length, where=""):
         saturation=abs(values["vdss"]) / overdrive,
         gate_cap=abs(values["cgg"]) / (width * length),
         drain_cap=abs(values["cdd"]) / width,
+        exponents=local_exponents(copies, where) if copies else None,
     )
 
 
@@ -75,7 +117,7 @@ class Fit:
     rz_factor: float       # Rz at this corner over the sizer's rz
     cc_factor: float       # Cc at this corner over the sizer's cc
     gain_factor: dict      # level -> ngspice gain over gm2 gm6 / ((gds2 + gds4)(gds6 + gds7))
-    ugf_factor: dict       # level -> ngspice unity-gain frequency over gm2 / (2 pi cc)
+    ugf_hz: dict           # level -> ngspice unity-gain frequency
 
 
 def white_noise(noise, name):
@@ -103,17 +145,21 @@ def refit(point, operating_point, targets, conditions, corner):
     levels = conditions.levels
     centre = middle(levels)
     where = f"{corner.name}, "
+    def copies(level, name):
+        return {variant: operating_point.variants[(level, name, variant)] for variant in spice.VARIANTS}
+
     devices = {}
     for device in MOS:
         values = operating_point.devices[(centre, device.name)]
         devices[device.name] = fit_device(values, point[device.width], point[device.length],
-                                          f"{where}{centre} V: {device.name} ")
+                                          f"{where}{centre} V: {device.name} ", copies(centre, device.name))
     second = {}
     for level in levels:
         for name in ("m6", "m7"):
             device = BY_NAME[name]
             second[(level, name)] = fit_device(operating_point.devices[(level, name)], point[device.width],
-                                               point[device.length], f"{where}{level} V: {name} ")
+                                               point[device.length], f"{where}{level} V: {name} ",
+                                               copies(level, name))
 
     # mirror ratios over their width ratios; the second stage's at each level, since its
     # current moves with the load's drain voltage
@@ -142,8 +188,8 @@ def refit(point, operating_point, targets, conditions, corner):
     rz_factor = operating_point.probes["rz"] / point["rz"]
     cc_factor = operating_point.probes["cc"] / point["cc"]
 
-    # corrections of gain and unity-gain frequency against the AC run
-    gain_factor, ugf_factor = {}, {}
+    # correction of the gain against the AC run
+    gain_factor = {}
     for level in levels:
         op6, op7 = operating_point.devices[(level, "m6")], operating_point.devices[(level, "m7")]
         small_signal = ops["m2"]["gm"] * op6["gm"] / (
@@ -151,22 +197,22 @@ def refit(point, operating_point, targets, conditions, corner):
         gain_factor[level] = check_correction(
             10 ** (operating_point.gain_db[level] / 20) / small_signal, "gain correction",
             f"{where}{level} V: ")
-        ugf_factor[level] = check_correction(
-            operating_point.ugf_hz[level] * 2 * math.pi * point["cc"] / ops["m2"]["gm"],
-            "unity-gain correction", f"{where}{level} V: ")
     return Fit(corner, devices, second, tail_ratio, load_ratio, flicker_pair, flicker_mirror,
-               thermal_factor, rz_factor, cc_factor, gain_factor, ugf_factor)
+               thermal_factor, rz_factor, cc_factor, gain_factor, dict(operating_point.ugf_hz))
 
 
 class Model:
     """Monomials of currents, overdrives and small-signal parameters at one corner."""
 
-    def __init__(self, fit, conditions):
+    def __init__(self, fit, conditions, targets, point):
         self.fit = fit
         self.corner = fit.corner
         self.conditions = conditions
+        self.wires = {"d2": constant(targets["wire_d2"]), "out": constant(targets["wire_out"]),
+                      "bottom": targets["mim_bottom_share"]}
         v = {name: variable(name) for name in VARIABLES}
         self.v = v
+        self.point = point
         ibias = constant(conditions.ibias)
         self.i5 = ibias * (v["w5"] / v["w8"]) * fit.tail_ratio
         self.second = {level: ibias * (v["w7"] / v["w8"]) * ratio for level, ratio in fit.load_ratio.items()}
@@ -175,6 +221,7 @@ class Model:
                          "m4": self.i5 * 0.5, "m5": self.i5, "m8": ibias}
         self.rz = v["rz"] * fit.rz_factor
         self.cc = v["cc"] * fit.cc_factor
+        self.unity = {level: self.unity_gain(point, level) for level in conditions.levels}
 
     def constants(self, device, level=None):
         if level is not None and (level, device) in self.fit.second:
@@ -190,21 +237,39 @@ class Model:
         sizes = BY_NAME[device]
         return self.v[sizes.width] / self.v[sizes.length]
 
+    def local(self, device, level, quantity):
+        """Factor that moves a square-law monomial to the device's local exponents, one at the
+        fit point."""
+        f = self.constants(device, level)
+        if not f.exponents:
+            return constant(1.0)
+        sizes = BY_NAME[device]
+        terms = (self.v[sizes.width], self.v[sizes.length], self.current(device, level))
+        factor = constant(1.0)
+        for term, local, square in zip(terms, f.exponents[quantity], SQUARE_LAW[quantity]):
+            if local != square:
+                factor = factor * (term / term(self.point)) ** (local - square)
+        return factor
+
     def overdrive(self, device, level=None):
         f = self.constants(device, level)
-        return (self.current(device, level) / (self.ratio(device) * f.transconductance * f.channel)) ** 0.5
+        return ((self.current(device, level) / (self.ratio(device) * f.transconductance * f.channel)) ** 0.5
+                * self.local(device, level, "overdrive"))
 
     def saturation(self, device, level=None):
-        return self.overdrive(device, level) * self.constants(device, level).saturation
+        f = self.constants(device, level)
+        return ((self.current(device, level) / (self.ratio(device) * f.transconductance * f.channel)) ** 0.5
+                * (f.saturation * self.local(device, level, "saturation")))
 
     def gm(self, device, level=None):
         f = self.constants(device, level)
-        return (self.ratio(device) * self.current(device, level) * f.transconductance * f.channel) ** 0.5 \
-            * (2 * f.gm_factor)
+        return ((self.ratio(device) * self.current(device, level) * f.transconductance * f.channel) ** 0.5
+                * (2 * f.gm_factor) * self.local(device, level, "gm"))
 
     def gds(self, device, level=None):
         f = self.constants(device, level)
-        return self.current(device, level) / self.v[BY_NAME[device].length] * (f.modulation / f.channel)
+        return (self.current(device, level) / self.v[BY_NAME[device].length] * (f.modulation / f.channel)
+                * self.local(device, level, "gds"))
 
     def vth(self, device, level=None):
         return self.constants(device, level).vth
@@ -229,8 +294,50 @@ class Model:
     def gain_product(self, level):
         return self.gm("m2") * self.gm("m6", level) * self.fit.gain_factor[level]
 
+    def open_loop_ugf(self, values, level):
+        """Unity-gain frequency in Hz of the two-stage transfer with the nulling zero, the second
+        pole and the nulling resistor's own pole, above the dominant pole."""
+        gm1, gm6 = self.gm("m2")(values), self.gm("m6", level)(values)
+        first = self.first_node(self.wires)(values)
+        second = self.output_node(self.conditions.load, self.wires, level)(values)
+        cc, rz = self.cc(values), self.rz(values)
+        loaded = first * second + cc * (first + second)
+        zero = cc * (rz - 1.0 / gm6)
+
+        def excess(omega):
+            return (2 * math.log(gm1 / (omega * cc)) + math.log1p((omega * zero) ** 2)
+                    - math.log1p((omega * loaded / (gm6 * cc)) ** 2) - math.log1p((omega * rz * first) ** 2))
+
+        low, high = math.log(gm1 / cc / 100), math.log(gm1 / cc * 1e4)
+        if excess(math.exp(low)) <= 0 or excess(math.exp(high)) >= 0:
+            raise OperatingPointError(f"{self.corner.name}, {level} V: the modelled open-loop gain has "
+                                      f"no unity crossing between gm1/Cc/100 and gm1/Cc*1e4")
+        for _ in range(100):
+            centre = 0.5 * (low + high)
+            if excess(math.exp(centre)) > 0:
+                low = centre
+            else:
+                high = centre
+        return math.exp(0.5 * (low + high)) / (2 * math.pi)
+
+    def unity_gain(self, point, level, step=1e-3):
+        """Monomial of the unity-gain frequency: ngspice's at the fit point, moved with the local
+        exponents of the modelled transfer."""
+        modelled = self.open_loop_ugf(point, level)
+        factor = check_correction(self.fit.ugf_hz[level] / modelled, "unity-gain correction",
+                                  f"{self.corner.name}, {level} V: ")
+        exponents = {}
+        for name in VARIABLES:
+            up, down = dict(point), dict(point)
+            up[name] *= math.exp(step)
+            down[name] *= math.exp(-step)
+            exponents[name] = math.log(self.open_loop_ugf(up, level) / self.open_loop_ugf(down, level)) / (2 * step)
+        coefficient = factor * modelled * math.exp(-sum(power * math.log(point[name])
+                                                       for name, power in exponents.items()))
+        return Monomial(coefficient, exponents)
+
     def ugf(self, level):
-        return self.gm("m2") * (self.fit.ugf_factor[level] / (2 * math.pi)) / self.v["cc"]
+        return self.unity[level]
 
     def gain(self, values, level):
         return self.gain_product(level)(values) / self.gain_loss(level)(values)
@@ -246,14 +353,30 @@ def aimed(targets, name):
     return targets[name] * (1 + aim["ratio"])
 
 
+def objective_cost(model, targets):
+    """Gate area in um2 plus current in uA at the objective's corner. A small price on the area
+    of Rz and Cc gives them a unique optimum, since no other term holds them."""
+    v = model.v
+    area = None
+    for device in MOS:
+        term = v[device.width] * v[device.length]
+        area = term if area is None else area + term
+    resistor = netlist.RPPD_WIDTH_NM / 1000 * (netlist.RPPD_WIDTH_NM / 1000 + netlist.RPPD_WIDTH_BIAS_UM) \
+        / netlist.RPPD_SHEET
+    passives = v["cc"] * (1.0 / netlist.MIM_AREA) + v["rz"] * resistor
+    return (area * (targets["area_weight"] * 1e12) + (model.i5 + model.i7) * (targets["current_weight"] * 1e6)
+            + passives * targets["passive_weight"])
+
+
 # The constraints follow P. Mandal and V. Visvanathan, "A new Approach for CMOS Op-Amp
 # Synthesis", sections 4.2 and 4.3, written once for each corner, and the refit between
 # programs follows its section 5.
-def build(point, fits, targets, conditions, region):
+def build(point, fits, targets, conditions, region, drawn=None):
     """One convex program over every corner, with signomial headroom terms condensed about the
-    last point, inside a trust region of the given factor (None for the whole box)."""
+    last point, inside a trust region of the given factor (None for the whole box). The fits
+    belong to the drawn sizes, which default to the point."""
     program = Program(list(VARIABLES))
-    models = {name: Model(fit, conditions) for name, fit in fits.items()}
+    models = {name: Model(fit, conditions, targets, drawn or point) for name, fit in fits.items()}
     v = models[conditions.objective].v
     levels = conditions.levels
     wires = {"d2": constant(targets["wire_d2"]), "out": constant(targets["wire_out"]),
@@ -262,19 +385,18 @@ def build(point, fits, targets, conditions, region):
     def le_signomial(name, lhs, rhs):
         program.add_le(name, lhs, condense(rhs, point))
 
-    # Objective at tt: gate area in um2 plus current in uA. A small price on the area of Rz and
-    # Cc gives them a unique optimum, since no other term of the objective holds them.
     objective = models[conditions.objective]
-    area = None
-    for device in MOS:
-        term = v[device.width] * v[device.length]
-        area = term if area is None else area + term
-    passives = (v["cc"] * (1.0 / netlist.MIM_AREA)
-                + v["rz"] * (netlist.RPPD_WIDTH_NM / 1000 * (netlist.RPPD_WIDTH_NM / 1000
-                                                              + netlist.RPPD_WIDTH_BIAS_UM) / netlist.RPPD_SHEET))
-    program.objective = (area * (targets["area_weight"] * 1e12)
-                         + (objective.i5 + objective.i7) * (targets["current_weight"] * 1e6)
-                         + passives * targets["passive_weight"])
+    cost = objective_cost(objective, targets)
+
+    # A proximal term, flat at the last point, picks the nearest of many equally good points
+    # where the objective cannot tell them apart (the bias group's W and L at a fixed W L, for
+    # one). It moves no fixed point of the sequence.
+    weight = targets["proximal_weight"] * cost(point) / len(VARIABLES)
+    proximal = None
+    for name in VARIABLES:
+        term = v[name] / point[name] + point[name] / v[name]
+        proximal = term if proximal is None else proximal + term
+    program.objective = cost + proximal * weight
     program.add_le(f"current@{conditions.objective}", objective.i5 + objective.i7,
                    targets["current_ua"] * 1e-6)
 
@@ -288,11 +410,14 @@ def build(point, fits, targets, conditions, region):
         first = model.first_node(wires)
         cc = model.cc
 
-        # gain and unity-gain frequency at every output level
+        # Gain-bandwidth gm1/Cc, and the open-loop unity-gain frequency at every output level.
+        # The nulling zero lifts the second above the first, so the first keeps the zero from
+        # standing in for gm1.
+        program.add_le("gbw" + at, cc * (2 * math.pi * gbw), model.gm("m2"))
         for level in levels:
             here = f"{at}:{level:.2f}V"
             program.add_le("gain" + here, model.gain_loss(level) * gain, model.gain_product(level))
-            program.add_le("gbw" + here, gbw, model.ugf(level))
+            program.add_le("unity" + here, gbw, model.ugf(level))
 
             # second pole against both loops' crossover
             for name, beta, factor, load in (

@@ -16,6 +16,13 @@ NOISE_HZ = (100.0, 1e3, 1e4, 1e5, 1e6)
 FLICKER_HZ = NOISE_HZ[0]
 THERMAL_HZ = NOISE_HZ[-1]
 PROBE_CURRENT = 1e-6
+
+# copies of every device at its own bias, with its width, its length or its gate voltage moved,
+# for the local exponents of the fit
+VARIANTS = ("base", "width", "length", "gate")
+VARIANT_STEP = 0.02
+GATE_STEP = 5e-3
+CHARACTER = ("ids", "vth", "vgs", "vdss", "gm", "gds")
 PROBE_HZ = 1e6
 OSDI_FILES = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -72,6 +79,7 @@ class OperatingPoint:
     ugf_hz: dict = field(default_factory=dict)         # level -> Hz
     noise: dict = field(default_factory=dict)          # (Hz, source) -> V/rtHz, middle level
     probes: dict = field(default_factory=dict)         # rz in ohm, cc in F
+    variants: dict = field(default_factory=dict)       # (level, device, variant) -> {quantity: value}
 
 
 def kit_root():
@@ -100,7 +108,7 @@ def copy_name(index):
 
 
 def node_path(copy, node):
-    return f"{copy}.{node}" if node in ("ibias", "inp", "out") else f"{copy}.xoa.{node}"
+    return f"{copy}.{node}" if node in ("ibias", "inp", "inn", "out") else f"{copy}.xoa.{node}"
 
 
 def device_path(copy, device):
@@ -114,6 +122,67 @@ def echo_devices(prefix, level, copy):
             lines.append(f"echo \"{prefix} {level} {device.name} {quantity} "
                          f"$&{device_path(copy, device)}[{quantity}]\"")
     return lines
+
+
+def net_path(copy, net):
+    if net == "vdda":
+        return "vdda"
+    if net == "vss":
+        return "0"
+    return node_path(copy, net)
+
+
+def variant_sizes(device, sizes, variant):
+    width, length, _ = sizes[device.name]
+    if variant == "width":
+        width *= 1 + VARIANT_STEP
+    if variant == "length":
+        length *= 1 + VARIANT_STEP
+    return width, length
+
+
+def terminal_voltages(point, level, device, conditions, corner):
+    """Gate-source and drain-source voltages of a device, from the op point's nodes."""
+    known = {"vdda": corner.vdd, "vss": 0.0, "inn": conditions.vref}
+
+    def voltage(net):
+        return known[net] if net in known else point.nodes[(level, net)]
+
+    drain, gate, source = (voltage(net) for net in device.nets[:3])
+    return gate - source, drain - source
+
+
+def variant_deck(point, corner, conditions, kit, sizes):
+    """Copies of every device at its own op-point voltages, with its width, its length or its
+    gate voltage moved, each alone on its sources."""
+    models = kit / "libs.tech" / "ngspice" / "models"
+    out = [f"kc_opamp device copies for the sizer at {corner.name}",
+           f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
+           f".temp {corner.temp}"]
+    for index, level in enumerate(conditions.levels):
+        for device in MOS:
+            gate, drain = terminal_voltages(point, level, device, conditions, corner)
+            sign = -1 if device.kind == "pmos" else 1
+            width, length, fingers = sizes[device.name]
+            stem = f"{index}_{device.name}"
+            out += [f"vgate_{stem} gate_{stem} 0 dc {gate:.6f}",
+                    f"vstep_{stem} step_{stem} 0 dc {gate + sign * GATE_STEP:.6f}",
+                    f"vdrain_{stem} drain_{stem} 0 dc {drain:.6f}"]
+            for variant in VARIANTS:
+                w = width * (1 + VARIANT_STEP) if variant == "width" else width
+                l = length * (1 + VARIANT_STEP) if variant == "length" else length
+                node = f"step_{stem}" if variant == "gate" else f"gate_{stem}"
+                out.append(f"x{variant}_{stem} drain_{stem} {node} 0 0 {device.model} "
+                           f"w={w * 1e6:.6f}u l={l * 1e6:.6f}u ng={fingers}")
+    out += [".options reltol=1e-6", ".control", "op"]
+    for index, level in enumerate(conditions.levels):
+        for device in MOS:
+            for variant in VARIANTS:
+                path = f"@n.x{variant}_{index}_{device.name}.n{device.model}"
+                for quantity in CHARACTER:
+                    out.append(f"echo \"char {level} {device.name}:{variant} {quantity} $&{path}[{quantity}]\"")
+    out += [".endc", ".end", ""]
+    return "\n".join(out)
 
 
 def echo_nodes(prefix, level, copy):
@@ -220,13 +289,14 @@ def deck(netlist_path, corner, conditions, kit, probes):
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^(node|acnode|dev|acdev|noisedev|ac|noise) ({NUMBER}) (\S+)(?: (\S+))? ({NUMBER})$")
+LINE = re.compile(rf"^(node|acnode|dev|acdev|noisedev|ac|noise|char) ({NUMBER}) (\S+)(?: (\S+))? ({NUMBER})$")
 PROBE = re.compile(rf"^probe (rz|cc) ({NUMBER})$")
 PLOT = re.compile(r"^plot (.+)$")
 
 
-def parse(text, levels, corner=""):
-    """Read one corner's operating-point file and check it is complete and consistent."""
+def parse(text, levels, corner="", variants=True):
+    """Read one corner's operating-point file and check it is complete and consistent; without
+    variants, the device copies are not required yet."""
     point = OperatingPoint(corner=corner)
     where = f"{corner}: " if corner else ""
     tables = {"node": point.nodes, "acnode": point.ac_nodes}
@@ -251,6 +321,9 @@ def parse(text, levels, corner=""):
                 tables[kind][(key, name)] = value
             elif kind in device_tables and quantity in QUANTITIES:
                 device_tables[kind].setdefault((key, name), {})[quantity] = value
+            elif kind == "char" and quantity in CHARACTER and name.count(":") == 1:
+                device, variant = name.split(":")
+                point.variants.setdefault((key, device, variant), {})[quantity] = value
             elif kind == "noisedev" and quantity in QUANTITIES:
                 point.noise_devices.setdefault(name, {})[quantity] = value
             elif kind == "noise" and quantity is None and name in NOISE_SOURCES:
@@ -263,12 +336,14 @@ def parse(text, levels, corner=""):
             raise OperatingPointError(f"{where}line {number} is garbled: {line!r}") from None
     if "rz" in point.probes:
         point.probes["rz"] /= PROBE_CURRENT
-    validate(point, levels, where)
+    validate(point, levels, where, variants)
     check_analyses(point, levels, where)
+    if variants:
+        check_variants(point, levels, where)
     return point
 
 
-def validate(point, levels, where=""):
+def validate(point, levels, where="", variants=True):
     problems = []
 
     def need(value, what, positive=False):
@@ -284,6 +359,10 @@ def validate(point, levels, where=""):
                 values = table.get((level, device.name), {})
                 for quantity in QUANTITIES:
                     need(values.get(quantity), f"{label}{device.name} {quantity} at {level} V")
+            for variant in VARIANTS if variants else ():
+                values = point.variants.get((level, device.name, variant), {})
+                for quantity in CHARACTER:
+                    need(values.get(quantity), f"{device.name} {variant} copy's {quantity} at {level} V")
         need(point.gain_db.get(level), f"gain at {level} V")
         need(point.ugf_hz.get(level), f"unity-gain frequency at {level} V")
     for device in MOS:
@@ -356,20 +435,39 @@ def check_analyses(point, levels, where=""):
             f"({', '.join(differences)}), so its noise constants cannot be used")
 
 
+def check_variants(point, levels, where=""):
+    """Each unmoved copy must carry its device's current, or its voltages were not the op's."""
+    for level in levels:
+        for device in MOS:
+            mine = abs(point.devices[(level, device.name)]["ids"])
+            copy = abs(point.variants[(level, device.name, "base")]["ids"])
+            if abs(copy - mine) > 0.01 * mine:
+                raise OperatingPointError(f"{where}the copy of {device.name} at {level} V carries "
+                                          f"{copy:.4g} A against the device's {mine:.4g} A")
+
+
+def simulate(folder, name, text, corner):
+    """Run one deck and keep the lines that the parser reads."""
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise OperatingPointError(f"{corner.name}: ngspice failed (exit {result.returncode}), "
+                                  f"see {folder / (name + '.log')}")
+    return [line.strip() for line in result.stdout.splitlines()
+            if LINE.match(line.strip()) or PROBE.match(line.strip()) or PLOT.match(line.strip())]
+
+
 def run(netlist_path, corner, conditions, probes, folder):
-    """Simulate one corner, keep the operating-point file, and return it parsed."""
+    """Simulate one corner and then the device copies at its op point; keep the operating-point
+    file and return it parsed."""
     kit = kit_root()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit(kit))
-    (folder / "op.sp").write_text(deck(Path(netlist_path).resolve(), corner, conditions, kit, probes))
-    result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "op.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise OperatingPointError(f"{corner.name}: ngspice failed (exit {result.returncode}), "
-                                  f"see {folder / 'op.log'}")
-    kept = [line for line in result.stdout.splitlines()
-            if LINE.match(line.strip()) or PROBE.match(line.strip()) or PLOT.match(line.strip())]
+    kept = simulate(folder, "op", deck(Path(netlist_path).resolve(), corner, conditions, kit, probes), corner)
+    first = parse("\n".join(kept), conditions.levels, corner.name, variants=False)
+    kept += simulate(folder, "variants", variant_deck(first, corner, conditions, kit, probes["mos"]), corner)
     header = (f"* ngspice operating points of kc_opamp at {corner.name} ({corner.process}, "
               f"res_{corner.res}, cap_{corner.cap}, {corner.vdd} V, {corner.temp} C), from python3 -m sizer")
     (folder / "op.txt").write_text(header + "\n" + "\n".join(kept) + "\n")
