@@ -223,6 +223,50 @@ def test_infeasible_equalities():
         solve(program)
 
 
+def test_unattained_infimum_fails():
+    # 1 + x falls toward 1 as x falls without end, and SLSQP used to stop at x near 1e-12 and
+    # report a normal convergence
+    program = Program(["x", "y"])
+    program.objective = 1.0 + x + y
+    program.add_le("floor", 1.0 / y, 1.0)
+    with pytest.raises(SolverFailure, match="no minimum: .*x falls"):
+        solve(program)
+
+
+def test_bounded_infimum_is_attained():
+    program = Program(["x", "y"])
+    program.objective = 1.0 + x + y
+    program.add_le("floor", 1.0 / y, 1.0)
+    program.add_bounds("x", lower=1e-3)
+    assert_values(solve(program), {"x": 1e-3, "y": 1.0})
+
+
+def test_multipliers():
+    # d log(x + y) / d log of the area limit is one half at x = y = 1
+    program = Program(["x", "y"])
+    program.objective = x + y
+    program.add_le("area", 1.0 / (x * y), 1.0)
+    program.add_bounds("x", 0.1, 10.0)
+    solution = solve(program)
+    assert solution.multipliers == pytest.approx({"area": 0.5}, rel=1e-6)
+
+
+def test_least_violation_holds_the_bounds():
+    # floor asks x >= 3 and the bound stops x at 1, so the least violation is floor at 3
+    program = Program(["x", "y"])
+    program.objective = x + y
+    program.add_le("floor", 3.0 / x, 1.0)
+    program.add_le("ratio", 2.0 / (x * y), 1.0)
+    program.add_bounds("x", 0.5, 1.0)
+    program.add_bounds("y", 1.0, 4.0)
+    values, worst, ratio = gp.least_violation(program, {"x": 0.7, "y": 1.5})
+    assert values["x"] == pytest.approx(1.0, rel=1e-9)
+    assert 1.0 <= values["y"] <= 4.0
+    assert (worst, ratio) == ("floor", pytest.approx(3.0, rel=1e-6))
+    with pytest.raises(Infeasible):
+        solve(program)
+
+
 def test_unbounded_program_fails():
     program = Program(["x", "y"])
     program.objective = x
