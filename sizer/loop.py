@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -89,6 +90,10 @@ def probes_of(point):
 
 def simulate_with_ngspice(conditions, work, command, jobs=DEFAULT_JOBS):
     """Run every corner on the snapped point, with the wire estimates, in its own folder."""
+    # clear the folders of an earlier run, so that none is read as this run's
+    for folder in Path(work).glob("iteration_*"):
+        shutil.rmtree(folder)
+
     def simulate(point, iteration):
         folder = Path(work) / f"iteration_{iteration:02d}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -291,9 +296,21 @@ def main(arguments):
     parser.add_argument("--work", default="build/sizer")
     parser.add_argument("--jobs", type=int, default=int(os.environ.get("SIZER_JOBS", DEFAULT_JOBS)),
                         help="ngspice runs at once, one thread each")
+    parser.add_argument("--rewrite", metavar="NETLIST",
+                        help="write NETLIST's sizes through the device table again, without sizing")
     options = parser.parse_args(arguments)
 
     command = "python3 -m sizer --targets " + options.targets
+    if options.rewrite:
+        try:
+            point, reasons = netlist.read(Path(options.rewrite).read_text())
+        except (OSError, ValueError) as error:
+            print(f"sizer: {options.rewrite}: {error}", file=sys.stderr)
+            return 1
+        Path(options.out).write_text(netlist.write(point, reasons, command))
+        print(f"rewrote {options.rewrite} to {options.out} at its own sizes, without sizing")
+        return 0
+
     try:
         conditions, targets = load_targets(options.targets)
         result = size(conditions, targets, simulate_with_ngspice(conditions, options.work, command, options.jobs))

@@ -1,6 +1,7 @@
 # kc_opamp netlist writer
 
 import math
+import re
 from dataclasses import dataclass
 
 from .devices import DEVICES, PORTS
@@ -167,3 +168,35 @@ def write(point, reasons, command, with_estimates=False):
         lines += [""] + estimates(drawn)
     lines += ["", ".ends kc_opamp", ""]
     return "\n".join(lines)
+
+
+INSTANCE = re.compile(r"^x(\w+) .* w=([\d.]+)u l=([\d.]+)u(?: ng=(\d+))?$")
+
+
+def read(text):
+    """Sizes (SI units) and binding reasons of a netlist that write() made."""
+    point, reasons, comment = {}, {}, None
+    for line in text.splitlines():
+        if line.startswith("* binding:") or line.startswith("* no constraint binds"):
+            comment = line[2:]
+            continue
+        match = INSTANCE.match(line)
+        if not match:
+            continue
+        name, width, length = match.group(1), round(float(match.group(2)) * 1000), round(float(match.group(3)) * 1000)
+        device = next((d for d in DEVICES if d.name == name), None)
+        if device is None:
+            raise ValueError(f"unknown instance x{name}")
+        if device.is_mos:
+            point[device.width], point[device.length] = width * 1e-9, length * 1e-9
+        elif device.model == "rppd":
+            point[device.width] = rppd_resistance(length)
+        else:
+            point[device.width] = mim_capacitance(width)
+        if comment:
+            reasons[name] = comment
+        comment = None
+    missing = [d.name for d in DEVICES if d.width not in point]
+    if missing:
+        raise ValueError(f"no sizes for {', '.join(missing)}")
+    return point, reasons

@@ -110,6 +110,8 @@ class Fit:
     devices: dict          # device -> DeviceFit at the middle output level
     second: dict           # (level, device) -> DeviceFit of m6 and m7 at each level
     tail_ratio: float      # I5 over I8 (W5/W8)
+    split: dict            # pair and mirror device -> its current over I5/2; m6 at each level
+                           # -> its current over I7, which junction leakage moves when hot
     load_ratio: dict       # level -> I7 over I8 (W7/W8)
     flicker_pair: float    # input-referred flicker of the pair, V^2 m^2 (times 1/f)
     flicker_mirror: float  # the mirror's, referred through (gm3/gm1)^2
@@ -166,6 +168,9 @@ def refit(point, operating_point, targets, conditions, corner):
     ops = {d.name: operating_point.devices[(centre, d.name)] for d in MOS}
     bias = abs(ops["m8"]["ids"])
     tail_ratio = abs(ops["m5"]["ids"]) / bias / (point["w5"] / point["w8"])
+    split = {name: abs(ops[name]["ids"]) / (abs(ops["m5"]["ids"]) / 2) for name in ("m1", "m2", "m3", "m4")}
+    split.update({("m6", level): abs(operating_point.devices[(level, "m6")]["ids"])
+                  / abs(operating_point.devices[(level, "m7")]["ids"]) for level in levels})
     load_ratio = {level: abs(operating_point.devices[(level, "m7")]["ids"]) / bias / (point["w7"] / point["w8"])
                   for level in levels}
 
@@ -197,7 +202,7 @@ def refit(point, operating_point, targets, conditions, corner):
         gain_factor[level] = check_correction(
             10 ** (operating_point.gain_db[level] / 20) / small_signal, "gain correction",
             f"{where}{level} V: ")
-    return Fit(corner, devices, second, tail_ratio, load_ratio, flicker_pair, flicker_mirror,
+    return Fit(corner, devices, second, tail_ratio, split, load_ratio, flicker_pair, flicker_mirror,
                thermal_factor, rz_factor, cc_factor, gain_factor, dict(operating_point.ugf_hz))
 
 
@@ -217,8 +222,8 @@ class Model:
         self.i5 = ibias * (v["w5"] / v["w8"]) * fit.tail_ratio
         self.second = {level: ibias * (v["w7"] / v["w8"]) * ratio for level, ratio in fit.load_ratio.items()}
         self.i7 = self.second[middle(conditions.levels)]
-        self.currents = {"m1": self.i5 * 0.5, "m2": self.i5 * 0.5, "m3": self.i5 * 0.5,
-                         "m4": self.i5 * 0.5, "m5": self.i5, "m8": ibias}
+        self.currents = {name: self.i5 * (0.5 * fit.split[name]) for name in ("m1", "m2", "m3", "m4")}
+        self.currents.update({"m5": self.i5, "m8": ibias})
         self.rz = v["rz"] * fit.rz_factor
         self.cc = v["cc"] * fit.cc_factor
         self.unity = {level: self.unity_gain(point, level) for level in conditions.levels}
@@ -230,7 +235,9 @@ class Model:
 
     def current(self, device, level=None):
         if device in ("m6", "m7"):
-            return self.second[level] if level is not None else self.i7
+            level = middle(self.conditions.levels) if level is None else level
+            share = self.fit.split[("m6", level)] if device == "m6" else 1.0
+            return self.second[level] * share
         return self.currents[device]
 
     def ratio(self, device):
