@@ -10,7 +10,7 @@ SHIFTER_OXIDE := build/benches/shifter_oxide.inc
 SIZED := build/sizer/kc_opamp.spice
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all deps size channel plots test check pending clean
+.PHONY: all deps size netlist channel plots test check pending clean
 
 all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED)
 
@@ -36,6 +36,10 @@ $(SIZED): sizer/*.py sizer/targets.toml
 # renew the committed op-amp netlist
 size: $(SIZED)
 	cp $(SIZED) cells/kc_opamp.spice
+
+# write the committed op-amp netlist through the sizer's device table again, at its own sizes
+netlist:
+	$(PYTHON) -m sizer --rewrite cells/kc_opamp.spice --out cells/kc_opamp.spice
 
 # the whole channel at tt, with its sequencer
 channel: all

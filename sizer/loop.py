@@ -52,22 +52,17 @@ def load_targets(path):
         conditions = spice.Conditions(corners=corners, **common)
         conditions.corner(conditions.objective)
         targets = dict(data["targets"])
-        for name in ("gain_db", "ratio", "margin_v"):
-            targets["aim"][name]
     except (KeyError, TypeError) as error:
         raise SizingError(f"{path}: malformed targets ({error})") from None
     missing = [name for name in VARIABLES if name not in targets.get("bounds", {})]
+    missing += [f"aim.{name}" for name in ("gain_db", "ratio", "margin_v") if name not in targets.get("aim", {})]
     if missing:
-        raise SizingError(f"{path}: no bounds for {', '.join(missing)}")
+        raise SizingError(f"{path}: no {', '.join(missing)}")
     return conditions, targets
 
 
 def log_step(point, previous):
     return {name: math.log(point[name] / previous[name]) for name in VARIABLES}
-
-
-def size_step(point, previous):
-    return max(abs(value) for value in log_step(point, previous).values())
 
 
 def node_step(operating_points, previous):
@@ -213,8 +208,7 @@ def longest(step):
 
 
 def size(conditions, targets, simulate, log=print, start=None):
-    """Run the sequence until it converges; return the drawn point, its reasons, the solution
-    and the iteration count.
+    """Run the sequence until it converges, and return the drawn point with its reasons.
 
     Each program is centred on the last solution, and ngspice runs its snapped sizes, to which
     the fit belongs. Centring on the snapped sizes instead would make the grid's rounding a

@@ -124,23 +124,6 @@ def echo_devices(prefix, level, copy):
     return lines
 
 
-def net_path(copy, net):
-    if net == "vdda":
-        return "vdda"
-    if net == "vss":
-        return "0"
-    return node_path(copy, net)
-
-
-def variant_sizes(device, sizes, variant):
-    width, length, _ = sizes[device.name]
-    if variant == "width":
-        width *= 1 + VARIANT_STEP
-    if variant == "length":
-        length *= 1 + VARIANT_STEP
-    return width, length
-
-
 def terminal_voltages(point, level, device, conditions, corner):
     """Gate-source and drain-source voltages of a device, from the op point's nodes."""
     known = {"vdda": corner.vdd, "vss": 0.0, "inn": conditions.vref}

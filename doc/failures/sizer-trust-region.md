@@ -6,8 +6,8 @@ With constants that moved from one iteration to the next, phase one reported the
 
 ## Cause
 
-Each program bounds every variable to within a factor of 1.6 of the last point. When the refitted constants move the feasible set further than that, the intersection is empty.
+Each program bounds every variable to within a factor of the last point. When the refitted constants move the feasible set further than that, the intersection is empty.
 
 ## Fix
 
-On an infeasible result the sizer solves the same program once more without the trust region. Only if that fails too does it stop and report the specification infeasible, naming every constraint in the conflict.
+The first fix solved the same program once more without the trust region. That unbounded step is the kind that reversed before, so it let a moved target cycle. The sizer now first checks the program over the whole size box, and stops with the specification named infeasible only if that fails too. Otherwise it takes the point inside the region whose largest violation is least (the bounds held exactly) and grows the region one step for the next iteration. An iteration that ends on such a point never counts as converged.
