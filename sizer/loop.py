@@ -102,8 +102,8 @@ def simulate_with_ngspice(conditions, work, command, jobs=DEFAULT_JOBS):
     return simulate
 
 
-def refit_all(point, operating_points, targets, conditions):
-    return {corner.name: opamp.refit(point, operating_points[corner.name], targets, conditions, corner)
+def refit_all(point, operating_points, conditions):
+    return {corner.name: opamp.refit(point, operating_points[corner.name], conditions, corner)
             for corner in conditions.corners}
 
 
@@ -217,7 +217,7 @@ def size(conditions, targets, simulate, log=print, start=None):
     drawn = netlist.snap(point)
     log(f"start: {show(drawn)}")
     operating_points = simulate(drawn, 0)
-    fits = refit_all(drawn, operating_points, targets, conditions)
+    fits = refit_all(drawn, operating_points, conditions)
     history = [drawn]
     region = TRUST_START
     previous_step, previous_error, previous_reversal = None, None, False
@@ -243,7 +243,7 @@ def size(conditions, targets, simulate, log=print, start=None):
         new_drawn = netlist.snap_near(values, drawn)
         predictions = opamp.predict(models, new_drawn, conditions.levels)
         new_operating_points = simulate(new_drawn, iteration)
-        new_fits = refit_all(new_drawn, new_operating_points, targets, conditions)
+        new_fits = refit_all(new_drawn, new_operating_points, conditions)
         moved = longest(step)
         shifted = node_step(new_operating_points, operating_points)
         error = prediction_error(predictions, new_operating_points)

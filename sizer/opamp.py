@@ -3,10 +3,9 @@
 import math
 from dataclasses import dataclass
 
-from . import netlist
+from . import netlist, spice
 from .devices import BY_NAME, DEVICES, MOS, VARIABLES
 from .gp import Monomial, Program, condense, constant, variable
-from . import spice
 from .spice import FLICKER_HZ, INVERSION_FLOOR, NOISE_HZ, THERMAL_HZ, OperatingPointError, middle
 
 BOLTZMANN = 1.380649e-23
@@ -142,11 +141,12 @@ def check_correction(value, what, where):
     return value
 
 
-def refit(point, operating_point, targets, conditions, corner):
+def refit(point, operating_point, conditions, corner):
     """Refit every device's constants at one corner; m6 and m7 also at each output level."""
     levels = conditions.levels
     centre = middle(levels)
     where = f"{corner.name}, "
+
     def copies(level, name):
         return {variant: operating_point.variants[(level, name, variant)] for variant in spice.VARIANTS}
 

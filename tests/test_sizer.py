@@ -68,7 +68,7 @@ def sized():
     conditions, targets = loop.load_targets(TARGETS)
     point, _ = netlist.read((CASES / "sizer_op_point.spice").read_text())
     operating_points = {corner: recorded(corner) for corner in CORNERS}
-    fits = loop.refit_all(point, operating_points, targets, conditions)
+    fits = loop.refit_all(point, operating_points, conditions)
     program, models = opamp.build(point, fits, targets, conditions, None)
     with open(TARGETS, "rb") as handle:
         plain = tomllib.load(handle)
@@ -156,7 +156,7 @@ def test_device_below_inversion_floor_stops(sized):
     operating_point = spice.parse(text, LEVELS, "ff_cold")
     with pytest.raises(spice.OperatingPointError, match=r"ff_cold, 1.7 V: m5 overdrive 10.0 mV, below the "
                                                         r"fit's inversion floor of 20 mV"):
-        opamp.refit(point, operating_point, targets, conditions, conditions.corner("ff_cold"))
+        opamp.refit(point, operating_point, conditions, conditions.corner("ff_cold"))
 
 
 # Fit constants, worked by hand from the recorded values
@@ -402,7 +402,7 @@ def test_rewrite_keeps_committed_netlist(tmp_path):
 
 def test_refit_that_cannot_converge_fails(sized, monkeypatch):
     point, _, steady, _, conditions, targets, operating_points = sized
-    swinging = loop.refit_all(point, operating_points, targets, conditions)
+    swinging = loop.refit_all(point, operating_points, conditions)
 
     # alternate the second stage's output conductance between two values at every refit
     for fit in swinging.values():
@@ -410,7 +410,7 @@ def test_refit_that_cannot_converge_fails(sized, monkeypatch):
             fit.second[key].modulation *= 3.0
     fits = []
 
-    def refit_all(point, operating_points, targets, conditions):
+    def refit_all(point, operating_points, conditions):
         fits.append(steady if len(fits) % 2 else swinging)
         return fits[-1]
 
