@@ -340,10 +340,10 @@ def test_check_names_target_level_and_corner(sized):
     rows, misses = loop.check(operating_points, targets, conditions)
     assert misses == []
     assert len(rows) == len(CORNERS) * (len(LEVELS) + 1)
-    harder = dict(targets, gain_db=75.0, gbw_hz=22e6, margin_v=0.2)
+    harder = dict(targets, gain_db=75.0, gbw_hz=22e6, margin_v=0.22)
     _, misses = loop.check(operating_points, harder, conditions)
     print("\n".join(misses))
-    assert any(re.match(r"gain at 2.52 V, ss_hot: 70\.\d\d dB against 75.0 dB", miss) for miss in misses)
+    assert any(re.match(r"gain at 2.52 V, ss_hot: 72\.\d\d dB against 75.0 dB", miss) for miss in misses)
     assert any(miss.startswith("gain at 2.52 V, ff_hot") for miss in misses)
     assert not any(miss.startswith("gain at 1.7 V, tt") for miss in misses)
     assert any(miss.startswith("gain-bandwidth gm1/Cc at ss_hot") for miss in misses)
@@ -422,7 +422,7 @@ def test_refit_that_cannot_converge_fails(sized, monkeypatch):
 
 
 def test_infeasible_specification_fails(tmp_path):
-    result, out = run_sizer(tmp_path, moved_targets(tmp_path, "gain_db = 70.0", "gain_db = 200.0"))
+    result, out = run_sizer(tmp_path, moved_targets(tmp_path, "gain_db = 72.0", "gain_db = 200.0"))
     assert result.returncode == 1
     assert re.search(r"infeasible: .*gain", result.stderr)
     assert "no netlist written" in result.stderr
@@ -449,7 +449,7 @@ def test_converges_at_moved_gain_bandwidth(tmp_path):
 
 
 def test_converges_at_moved_gain(tmp_path):
-    result, out = run_sizer(tmp_path, moved_targets(tmp_path, "gain_db = 70.0", "gain_db = 78.0"))
+    result, out = run_sizer(tmp_path, moved_targets(tmp_path, "gain_db = 72.0", "gain_db = 78.0"))
     converged(result, out)
     gains = re.findall(r"^  \w+ +[\d.]+ V +gain +([\d.]+) dB", result.stdout, re.MULTILINE)
     assert len(gains) == len(CORNERS) * len(LEVELS)
