@@ -12,7 +12,7 @@ SIZED := build/sizer/kc_opamp.spice
 LAYOUT := build/layout/kc_opamp.gds
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all deps size layout layout-png channel plots test check pending clean
+.PHONY: all deps size netlist layout layout-png channel plots test check pending clean
 
 all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED) $(LAYOUT)
 
@@ -49,6 +49,10 @@ layout-png: $(LAYOUT)
 # renew the committed op-amp netlist
 size: $(SIZED)
 	cp $(SIZED) cells/kc_opamp.spice
+
+# write the committed op-amp netlist through the sizer's device table again, at its own sizes
+netlist:
+	$(PYTHON) -m sizer --rewrite cells/kc_opamp.spice --out cells/kc_opamp.spice
 
 # the whole channel at tt, with its sequencer
 channel: all
