@@ -19,22 +19,31 @@ cload out 0 1p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-set worst = 1e9
-foreach target 0.9 1.7 2.5
+
+* The channel's output runs from its reset level, vref = 0.9 V, to 2.5 V after a 0.4 V pixel
+* step times 4. The levels widen that range by 20 mV at each end: 3 sigma of the reset level
+* over the 30 mismatch samples (8.4 mV, offset bench at tt) with its mean (0.5 mV at most),
+* plus half the 20 mV supply ripple, which takes 10 mV of the load's headroom at its trough.
+* The sum, 18.9 mV, is rounded up to 20 mV.
+set levels = ( 0.88 1.70 2.52 )
+foreach target $levels
   alterparam level=$target
   reset
   op
-  if abs(v(out) - $target) > 0.01
-    echo "error: the servo held the output at $&v(out) V instead of $target V"
+  let held = v(out)
+  if abs(held - $target) > 0.01
+    echo "error: the servo held the output at $&held V instead of $target V"
     quit 1
   end
+  set held = "$&held"
   ac dec 10 0.1 10
   meas ac gain find vdb(out) at=1
-  echo "gain at $target V is $&gain dB"
-  if gain < $worst
-    set worst = "$&gain"
-  end
+  let level = $target
+  let held = $held
+  print level held gain >> openloop.txt
 end
-echo "gain_db = $worst"
+
+* close the record, so that measure.openloop can tell a finished run from a cut one
+echo "levels = $#levels" >> openloop.txt
 .endc
 .end
