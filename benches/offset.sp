@@ -3,10 +3,11 @@ Output offset, reset sample minus signal sample
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param start=2u tclk=50n row=5u
+.param start=2u tclk=50n row=5u tolerance=1e-4
 .csparam start={start}
 .csparam tclk={tclk}
 .csparam row={row}
+.csparam tolerance={tolerance}
 
 xsupplies vdda vddd 0 bench_supplies
 xvref vref 0 bench_vref
@@ -21,7 +22,13 @@ xhold hold 0 bench_hold
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(hold)
+
+* The sign-off runs at reltol 1e-4. The numerical floor is measured once at 1e-5 by
+* --at tolerance=1e-5 (doc/offset_floor.md).
+set tolerance = "$&tolerance"
+option reltol=$tolerance
+echo "transient reltol $tolerance"
+save v(hold) v(vref)
 tran 1n 7.6u uic
 
 * read each sample 10 ns before its conversion window ends (cycle 55, then cycle 11 of the next row)
@@ -29,7 +36,14 @@ let reset_read = start + 55*tclk - 10n
 let signal_read = start + row + 11*tclk - 10n
 meas tran reset_sample find v(hold) at=$&reset_read
 meas tran signal_sample find v(hold) at=$&signal_read
+meas tran vref_sample find v(vref) at=$&reset_read
 let offset = 1e3*(reset_sample - signal_sample)
 echo "offset_mv = $&offset"
+
+* Digital CDS subtracts two samples of one reset level, so the op-amp's offset and the reset
+* switch's charge cancel in offset_mv. Mismatch moves the reset level itself instead, and
+* the hold's input range must absorb it.
+let reset_level = 1e3*(reset_sample - vref_sample)
+echo "reset_level_mv = $&reset_level"
 .endc
 .end
