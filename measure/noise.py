@@ -92,7 +92,7 @@ def is_flicker(part, parent):
     return any(mark in suffix for mark in FLICKER_MARKS)
 
 
-def spectra(table, opamp, nulling):
+def spectra(table, opamp, nulling, sampling):
     frequency, squares, totals, parts = split_sources(table)
     path = table.path
 
@@ -118,14 +118,20 @@ def spectra(table, opamp, nulling):
         raise MeasureError(f"{path}: no noise source under {opamp}.{nulling}")
     if not any(np.any(squares[name] > 0) for name in resistor):
         raise MeasureError(f"{path}: {opamp}.{nulling} makes no noise, so its model is silent in .noise")
-    progress(f"{len(inside)} sources in {opamp}, {len(totals) - len(inside)} elsewhere")
+
+    # Set the sample switch apart, because the hold's kT/C already holds its noise
+    switch = [name for name in totals if f".{sampling}." in name and name not in inside]
+    if not switch:
+        raise MeasureError(f"{path}: no noise source under {sampling}")
+    progress(f"{len(inside)} sources in {opamp}, {len(switch)} in {sampling}, {len(totals) - len(inside) - len(switch)} elsewhere")
     flicker = sum(
         (squares[part] for part, parent in parts.items() if parent in inside and is_flicker(part, parent)),
         np.zeros_like(frequency),
     )
     opamp_total = sum(squares[name] for name in inside)
-    other = sum((squares[name] for name in totals if name not in inside), np.zeros_like(frequency))
-    return frequency, {"opamp_thermal": np.maximum(opamp_total - flicker, 0.0), "opamp_flicker": flicker, "other": other}
+    other = sum((squares[name] for name in totals if name not in inside and name not in switch), np.zeros_like(frequency))
+    sampling_total = sum(squares[name] for name in switch)
+    return frequency, {"opamp_thermal": np.maximum(opamp_total - flicker, 0.0), "opamp_flicker": flicker, "other": other}, sampling_total
 
 
 def measure(folder, arguments):
@@ -139,7 +145,7 @@ def measure(folder, arguments):
 
     table = read_dat(folder / "noise.dat", scale="frequency")
     progress(f"integrating {table.path} from {table.scale[0]:.3g} Hz to {table.scale[-1]:.3g} Hz")
-    frequency, groups = spectra(table, arguments.opamp.lower(), arguments.nulling.lower())
+    frequency, groups, sampling = spectra(table, arguments.opamp.lower(), arguments.nulling.lower(), arguments.sampling.lower())
 
     # Refer every term to the pixel
     gain = settings["gain"]
@@ -149,12 +155,17 @@ def measure(folder, arguments):
     temperature = settings["temp_c"] + ZERO_CELSIUS
     figures.append(("hold_ktc_uv", math.sqrt(2.0 * BOLTZMANN * temperature / settings["c_hold"]) / gain * 1e6))
     figures.append(("noise_uv", math.sqrt(sum(value**2 for _, value in figures))))
+
+    # Print the sample switch's share at the output for the record, outside the sum
+    figures.append(("sampling_switch_uv", math.sqrt(cds_variance(frequency, sampling, settings["spacing"])) / gain * 1e6))
     return figures
 
 
 def configure(parser):
     parser.add_argument("--opamp", required=True, help="instance path of the op-amp (for example xdut.xoa)")
     parser.add_argument("--nulling", default="xrz", help="nulling resistor instance inside the op-amp (default: xrz)")
+    parser.add_argument("--sampling", required=True,
+                        help="instance path of the sample switch, whose noise the hold's kT/C holds (for example xdut.xssmp)")
 
 
 def main(argv=None):

@@ -21,6 +21,8 @@ SPACING = 5e-6
 GAIN = 4.0
 EULER = 0.5772156649015329
 FREQUENCY = np.logspace(0, 9, 181)
+SAMPLING_NOISE = 7e-9
+OPAMP = ("--opamp", "xdut.xoa", "--sampling", "xdut.xsmp")
 
 
 RUNNER = MeasureRunner("noise")
@@ -83,9 +85,10 @@ def pink(coefficient):
     return np.sqrt(coefficient / FREQUENCY)
 
 
-def channel(opamp_thermal, opamp_flicker, other_thermal, resistor=3e-9):
+def channel(opamp_thermal, opamp_flicker, other_thermal, resistor=3e-9, sampling=SAMPLING_NOISE):
     quiet = np.zeros_like(FREQUENCY)
     return [
+        device("onoise_n.xdut.xsmp.xp.nsg13_hv_pmos", flat(sampling), quiet),
         device("onoise_n.xdut.xoa.xm1.nsg13_hv_pmos", flat(opamp_thermal), pink(opamp_flicker)),
         device("onoise_n.xdut.xoa.xm2.nsg13_hv_nmos", flat(opamp_thermal), quiet),
         device("onoise_n.xdut.xoa.xrz.nr1", flat(resistor), quiet, "r3_cmc"),
@@ -121,7 +124,7 @@ def test_band_below_the_spacing():
 def test_terms(tmp_path):
     thermal, flicker, other = 20e-9, 1e-12, 10e-9
     write_noise(tmp_path, channel(thermal, flicker, other))
-    result = figures(run_module(tmp_path, "--opamp", "xdut.xoa"))
+    result = figures(run_module(tmp_path, *OPAMP))
 
     band = FREQUENCY[0], FREQUENCY[-1]
     opamp_thermal = math.sqrt(white_variance(2 * thermal**2 + 3e-9**2, *band)) / GAIN * 1e6
@@ -133,6 +136,19 @@ def test_terms(tmp_path):
     assert result["other_uv"] == pytest.approx(other_term, rel=1e-4)
     assert result["hold_ktc_uv"] == pytest.approx(ktc, rel=1e-5)
     assert result["noise_uv"] == pytest.approx(math.sqrt(opamp_thermal**2 + opamp_flicker**2 + other_term**2 + ktc**2), rel=1e-4)
+    assert result["sampling_switch_uv"] == pytest.approx(math.sqrt(white_variance(SAMPLING_NOISE**2, *band)) / GAIN * 1e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("sampling", [2e-9, 40e-9], ids=["quiet_switch", "loud_switch"])
+def test_sample_switch_left_out(tmp_path, sampling):
+    # The hold's kT/C holds the sample switch, so the sum must not move with it
+    write_noise(tmp_path, channel(20e-9, 1e-12, 10e-9, sampling=sampling))
+    result = figures(run_module(tmp_path, *OPAMP))
+    write_noise(tmp_path, channel(20e-9, 1e-12, 10e-9, sampling=0.5 * sampling))
+    halved = figures(run_module(tmp_path, *OPAMP))
+    assert result["noise_uv"] == pytest.approx(halved["noise_uv"], rel=1e-9)
+    assert result["other_uv"] == pytest.approx(halved["other_uv"], rel=1e-9)
+    assert result["sampling_switch_uv"] == pytest.approx(2 * halved["sampling_switch_uv"], rel=1e-4)
 
 
 @pytest.mark.parametrize("temp_c, expected", [(85.0, 99.45), (-20.0, 83.61)])
@@ -141,7 +157,7 @@ def test_hold_ktc(tmp_path, temp_c, expected):
     write_noise(tmp_path, channel(20e-9, 1e-12, 10e-9), temp_c=temp_c)
     path = tmp_path / "noise.txt"
     path.write_text(path.read_text().replace(f"gain = {GAIN:e}", "gain = 1"))
-    result = figures(run_module(tmp_path, "--opamp", "xdut.xoa"))
+    result = figures(run_module(tmp_path, *OPAMP))
     assert result["hold_ktc_uv"] == pytest.approx(expected, rel=1e-3)
 
 
@@ -150,7 +166,7 @@ def test_opamp_path_selects_sources(tmp_path):
     devices = channel(20e-9, 1e-12, 10e-9)
     devices.append(device("onoise_n.xdut.xsw.xrz.nr1", flat(1e-9), np.zeros_like(FREQUENCY), "r3_cmc"))
     write_noise(tmp_path, devices)
-    result = figures(run_module(tmp_path, "--opamp", "xdut.xsw"))
+    result = figures(run_module(tmp_path, "--opamp", "xdut.xsw", "--sampling", "xdut.xsmp"))
     band = FREQUENCY[0], FREQUENCY[-1]
     assert result["opamp_thermal_uv"] == pytest.approx(math.sqrt(white_variance(10e-9**2 + 1e-9**2, *band)) / GAIN * 1e6, rel=1e-4)
 
@@ -160,23 +176,29 @@ def test_opamp_path_selects_sources(tmp_path):
 def test_missing_source(tmp_path):
     devices = channel(20e-9, 1e-12, 10e-9)
     write_noise(tmp_path, devices, drop=("onoise_r.xdut.rload",))
-    assert_fails(run_module(tmp_path, "--opamp", "xdut.xoa"), "noise.dat: sources add up to")
+    assert_fails(run_module(tmp_path, *OPAMP), "noise.dat: sources add up to")
 
 
 def test_silent_resistor(tmp_path):
     write_noise(tmp_path, channel(20e-9, 1e-12, 10e-9, resistor=0.0))
-    assert_fails(run_module(tmp_path, "--opamp", "xdut.xoa"), "xdut.xoa.xrz makes no noise")
+    assert_fails(run_module(tmp_path, *OPAMP), "xdut.xoa.xrz makes no noise")
 
 
 def test_no_resistor(tmp_path):
     devices = [parts for parts in channel(20e-9, 1e-12, 10e-9) if ".xrz." not in next(iter(parts))]
     write_noise(tmp_path, devices)
-    assert_fails(run_module(tmp_path, "--opamp", "xdut.xoa"), "no noise source under xdut.xoa.xrz")
+    assert_fails(run_module(tmp_path, *OPAMP), "no noise source under xdut.xoa.xrz")
+
+
+@pytest.mark.parametrize("path", ["xdut.xsample", "xdut.xoa"], ids=["misspelt", "inside_the_opamp"])
+def test_wrong_sample_switch(tmp_path, path):
+    write_noise(tmp_path, channel(20e-9, 1e-12, 10e-9))
+    assert_fails(run_module(tmp_path, "--opamp", "xdut.xoa", "--sampling", path), f"noise.dat: no noise source under {path}")
 
 
 def test_wrong_opamp(tmp_path):
     write_noise(tmp_path, channel(20e-9, 1e-12, 10e-9))
-    assert_fails(run_module(tmp_path, "--opamp", "xdut.xamp"), "noise.dat: no noise source under xdut.xamp")
+    assert_fails(run_module(tmp_path, "--opamp", "xdut.xamp", "--sampling", "xdut.xsmp"), "noise.dat: no noise source under xdut.xamp")
 
 
 @pytest.mark.parametrize(
@@ -188,7 +210,7 @@ def test_bad_settings(tmp_path, line, fragment):
     path = tmp_path / "noise.txt"
     name = line.split()[0]
     path.write_text("\n".join(text for text in path.read_text().splitlines() if not text.startswith(name)) + f"\n{line}\n")
-    assert_fails(run_module(tmp_path, "--opamp", "xdut.xoa"), f"noise.txt: {fragment}")
+    assert_fails(run_module(tmp_path, *OPAMP), f"noise.txt: {fragment}")
 
 
 def test_garbled_header(tmp_path):
@@ -197,14 +219,14 @@ def test_garbled_header(tmp_path):
     lines = path.read_text().splitlines()
     lines[0] = lines[0].replace("onoise_spectrum", "onoise_spectrum onoise_r.extra")
     path.write_text("\n".join(lines) + "\n")
-    assert_fails(run_module(tmp_path, "--opamp", "xdut.xoa"), "noise.dat: header has")
+    assert_fails(run_module(tmp_path, *OPAMP), "noise.dat: header has")
 
 
 def test_missing_output_column(tmp_path):
     write_noise(tmp_path, channel(20e-9, 1e-12, 10e-9))
     path = tmp_path / "noise.dat"
     path.write_text(path.read_text().replace("onoise_spectrum", "onoise_n.xdut.extra", 1))
-    assert_fails(run_module(tmp_path, "--opamp", "xdut.xoa"), "noise.dat: no column onoise_spectrum")
+    assert_fails(run_module(tmp_path, *OPAMP), "noise.dat: no column onoise_spectrum")
 
 
 # Kit devices in ngspice
@@ -229,9 +251,10 @@ def test_kit_noise_vectors(tmp_path):
     assert header.count("onoise_n.xdut.xoa.xm1.nsg13_hv_nmos_flicker ") == 2
     assert "onoise_r.xdut.xoa.xcc.r1" in header
 
-    result = figures(run_module(tmp_path, "--opamp", "xdut.xoa"))
+    result = figures(run_module(tmp_path, "--opamp", "xdut.xoa", "--sampling", "xdut.xsw"))
     assert result["opamp_thermal_uv"] > 0
     assert result["opamp_flicker_uv"] > 0
     assert result["other_uv"] > 0
+    assert result["sampling_switch_uv"] > 0
     terms = [result[name] for name in ("opamp_thermal_uv", "opamp_flicker_uv", "other_uv", "hold_ktc_uv")]
     assert result["noise_uv"] == pytest.approx(math.sqrt(sum(term**2 for term in terms)), rel=1e-5)
