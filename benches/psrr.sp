@@ -3,18 +3,21 @@ Analog-supply rejection at 1 MHz
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.param start=2u tclk=50n
+.param rows=1 row=20u shs_cycles=300 step=0 rowlogic=0 ripple=10m ripple_start=6u
+.csparam start={start}
+.csparam tclk={tclk}
+
 xsupplies quiet vddd 0 bench_supplies
 xvref vref 0 bench_vref
 xbias ibias 0 bench_bias
-
-* one real reset, then SHS held closed through the ripple
-xphases rst smp vddd 0 bench_phases start=2u shs_cycles=300 row=20u
-xpixel col 0 0 bench_pixel start=2u step=0 rowlogic=0
+xphases rst smp vddd 0 bench_phases start={start} rows={rows} shs_cycles={shs_cycles} row={row}
+xpixel col 0 0 bench_pixel start={start} rows={rows} step={step} rowlogic={rowlogic} row={row}
 xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
 xhold hold 0 bench_hold
 
-* 20 mV square ripple with 1 ns edges, from 6 us
-vripple vdda quiet pulse(-10m 10m 6u 1n 1n 499n 1u)
+* 20 mV square ripple with 1 ns edges; it sits at -ripple until ripple_start
+vripple vdda quiet pulse({-ripple} {ripple} {ripple_start} 1n 1n 499n 1u)
 
 .options method=gear reltol=1e-4
 .control
@@ -22,6 +25,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save v(vdda) v(hold)
+
+* Take the 1 MHz component from one real reset, then SHS held closed through the ripple
 tran 0.5n 15u uic
 wrdata psrr.dat v(vdda) v(hold)
 
@@ -33,5 +38,55 @@ let f_ripple = 1meg
 let spacing = 46*50n
 let gain = 4
 print t_start t_stop f_ripple spacing gain > psrr.txt
+
+* Sample the ripple through real rows of 5.125 us, so that it walks 125 ns a row through
+* eight phases from row 0 on. A row is 102.5 cycles here; the extra 125 ns lengthen the
+* signal conversion window. Nine rows run, so the ninth RST swings out beside the eighth
+* signal sample, and each sample is read 10 ns before its conversion window ends.
+set row_length = 5.125u
+let ripple_period = 1u
+let row_length = $row_length
+let ripple_amplitude = 10m
+let sampled_rows = 8
+print ripple_period row_length ripple_amplitude sampled_rows > psrr_rows.txt
+alterparam row=$row_length
+alterparam shs_cycles=34
+alterparam rowlogic=1
+alterparam ripple_start=2u
+
+* Run one quiet row and eight rippled rows at the dark level, then at the bright level. The
+* quiet row is the reference for every rippled row of its level, because RST clears the
+* network each row and SHR overwrites the hold, so the rows of a quiet run repeat.
+foreach step 0 0.4
+  set level = dark
+  if $step > 0
+    set level = bright
+  end
+  alterparam step=$step
+  alterparam rows=2
+  alterparam ripple=0
+  reset
+  tran 1n 7.675u uic
+  let {$level}_step = $step
+  let reset_read = start + 55*tclk - 10n
+  let signal_read = start + $row_length + 11*tclk - 10n
+  meas tran quiet_{$level}_reset find v(hold) at=$&reset_read
+  meas tran quiet_{$level}_signal find v(hold) at=$&signal_read
+  print {$level}_step quiet_{$level}_reset quiet_{$level}_signal >> psrr_rows.txt
+  destroy all
+
+  alterparam rows=9
+  alterparam ripple=10m
+  reset
+  tran 1n 43.55u uic
+  foreach k 0 1 2 3 4 5 6 7
+    let reset_read = start + $k*$row_length + 55*tclk - 10n
+    let signal_read = start + ($k + 1)*$row_length + 11*tclk - 10n
+    meas tran {$level}_reset_$k find v(hold) at=$&reset_read
+    meas tran {$level}_signal_$k find v(hold) at=$&signal_read
+    print {$level}_reset_$k {$level}_signal_$k >> psrr_rows.txt
+  end
+  destroy all
+end
 .endc
 .end

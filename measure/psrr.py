@@ -8,6 +8,9 @@ from measure.data import MeasureError, progress, read_dat, read_scalars, run
 
 POINTS_PER_PERIOD = 256
 PERIOD_TOLERANCE = 1e-3
+LEVELS = ("dark", "bright")
+ROW_SETTINGS = ["ripple_period", "row_length", "ripple_amplitude", "sampled_rows"]
+RESOLUTION = 1e-9
 
 
 def component(time, value, frequency, start, stop):
@@ -20,7 +23,7 @@ def component(time, value, frequency, start, stop):
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
-def measure(folder, arguments=None):
+def held_component(folder):
     settings_path = folder / "psrr.txt"
     settings = read_scalars(settings_path, ["t_start", "t_stop", "f_ripple", "spacing", "gain"])
     start, stop, frequency = settings["t_start"], settings["t_stop"], settings["f_ripple"]
@@ -46,8 +49,77 @@ def measure(folder, arguments=None):
     progress(f"hold ripple {held * 1e3:.4g} mV, CDS factor {factor:.4f}")
     if output == 0:
         raise MeasureError(f"{table.path}: no output ripple at {frequency:.4g} Hz after CDS, rejection cannot be measured")
+    return supply, output
+
+
+def row_phases(path, settings):
+    period, length, count = settings["ripple_period"], settings["row_length"], settings["sampled_rows"]
+    if period <= 0 or length <= 0 or settings["ripple_amplitude"] <= 0:
+        raise MeasureError(f"{path}: ripple_period, row_length and ripple_amplitude must be positive")
+    if count < 2 or count != round(count):
+        raise MeasureError(f"{path}: sampled_rows must be a whole number of at least 2")
+    count = int(count)
+
+    # Check that the rows meet the ripple at evenly spread phases
+    phases = np.sort(np.arange(count) * length % period) / period
+    gaps = np.diff(np.append(phases, phases[0] + 1.0))
+    if np.any(np.abs(gaps - 1.0 / count) > PERIOD_TOLERANCE):
+        raise MeasureError(f"{path}: rows of {length:.6g} s meet a {period:.6g} s ripple at phases that do not split it into {count} even steps")
+    return count, np.arange(count) * length % period
+
+
+def sampled_errors(folder):
+    path = folder / "psrr_rows.txt"
+    values = read_scalars(path, ROW_SETTINGS)
+    count, phases = row_phases(path, values)
+
+    # Read each level's quiet row and rippled rows as reset minus signal
+    names = [f"{level}_step" for level in LEVELS]
+    names += [f"quiet_{level}_{sample}" for level in LEVELS for sample in ("reset", "signal")]
+    names += [f"{level}_{sample}_{row}" for level in LEVELS for sample in ("reset", "signal") for row in range(count)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    quiet = {level: values[f"quiet_{level}_reset"] - values[f"quiet_{level}_signal"] for level in LEVELS}
+    rows = {level: np.array([values[f"{level}_reset_{row}"] - values[f"{level}_signal_{row}"] for row in range(count)]) for level in LEVELS}
+
+    # Refer to the pixel by the quiet rows' own gain
+    step = values["bright_step"] - values["dark_step"]
+    if step <= 0:
+        raise MeasureError(f"{path}: bright_step must exceed dark_step")
+    gain = (quiet["dark"] - quiet["bright"]) / step
+    if gain <= 0:
+        raise MeasureError(f"{path}: the quiet rows give a CDS gain of {gain:.4g}, not a positive one")
+    errors = {level: (rows[level] - quiet[level]) / gain for level in LEVELS}
+    for level in LEVELS:
+        progress(f"{level}: pixel-referred errors " + " ".join(f"{error * 1e6:+.1f}" for error in errors[level]) + " uV")
+    return values["ripple_amplitude"], gain, errors, phases
+
+
+def measure(folder, arguments=None):
+    supply, output = held_component(folder)
+    component_db = 20.0 * math.log10(supply / output)
+
+    # Take the worst rippled row of either level against the square's amplitude
+    amplitude, gain, errors, phases = sampled_errors(folder)
+    figures_by_level = {}
+    for level in LEVELS:
+        worst = float(np.max(np.abs(errors[level])))
+        if worst * gain < RESOLUTION:
+            raise MeasureError(f"{folder / 'psrr_rows.txt'}: no {level} row moves with the ripple by {RESOLUTION * 1e9:g} nV, rejection cannot be measured")
+        figures_by_level[level] = 20.0 * math.log10(amplitude / worst)
+    level = min(LEVELS, key=lambda name: figures_by_level[name])
+    row = int(np.argmax(np.abs(errors[level])))
+    sampled_db = figures_by_level[level]
     return [
-        ("psrr_db", 20.0 * math.log10(supply / output)),
+        ("psrr_db", min(component_db, sampled_db)),
+        ("psrr_component_db", component_db),
+        ("psrr_sampled_db", sampled_db),
+        ("psrr_dark_db", figures_by_level["dark"]),
+        ("psrr_bright_db", figures_by_level["bright"]),
+        ("sampled_error_uv", errors[level][row] * 1e6),
+        ("worst_phase_ns", phases[row] * 1e9),
+        ("cds_gain", gain),
         ("supply_mv", supply * 1e3),
         ("output_uv", output * 1e6),
     ]
