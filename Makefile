@@ -10,7 +10,7 @@ SHIFTER_OXIDE := build/benches/shifter_oxide.inc
 SIZED := build/sizer/kc_opamp.spice
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all deps size channel plots test check pending clean
+.PHONY: all deps size channel crossings plots test check pending clean
 
 all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED)
 
@@ -40,6 +40,10 @@ size: $(SIZED)
 # the whole channel at tt, with its sequencer
 channel: all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# the blocks' shortest benches at the crossing corners, outside CI; writes doc/crossings.md
+crossings: all
+	sh benches/crossings.sh
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:
