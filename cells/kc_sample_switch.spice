@@ -4,8 +4,9 @@
 * Pass the signal
 * The pedestal, not the on-resistance, sets these sizes. The share of channel charge that the
 * half-size dummies miss was measured at both levels, and the switch was made small enough
-* that it stays under 0.25 mV on the hold. Even 6 kOhm with the 1 pF hold is a 6 ns pole,
-* far inside the op-amp's settling. One finger each leaves less residue than two.
+* that it stays under 0.25 mV on the hold. Its on-resistance peaks at 3.4 kOhm (1.9 V, ss_hot),
+* a 4 ns pole with the hold, far inside the op-amp's settling. One finger each leaves less
+* residue than two.
 xn a phi b vss sg13_hv_nmos w=1.25u l=0.45u ng=1 $ with xnd, -0.19 to +0.01 mV at 0.9 V, every corner and crossing
 xp a phi_b b vdda sg13_hv_pmos w=3.5u l=0.4u ng=1 $ with xpd, +0.03 to +0.23 mV at 2.5 V
 
