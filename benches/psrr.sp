@@ -56,7 +56,8 @@ alterparam ripple_start=2u
 
 * Run one quiet row and eight rippled rows at the dark level, then at the bright level. The
 * quiet row is the reference for every rippled row of its level, because RST clears the
-* network each row and SHR overwrites the hold, so the rows of a quiet run repeat.
+* network each row and SHR overwrites the hold, so the rows of a quiet run repeat (eight
+* quiet dark rows at tt gave one CDS result to within 0.1 uV).
 foreach step 0 0.4
   set level = dark
   if $step > 0
