@@ -31,19 +31,23 @@ echo "transient reltol $tolerance"
 save v(hold) v(vref)
 tran 1n 7.6u uic
 
-* read each sample 10 ns before its conversion window ends (cycle 55, then cycle 11 of the next row)
+* Read each sample 10 ns before its conversion window ends (cycle 55, then cycle 11 of the next
+* row). meas keeps 7 digits, 0.1 uV of a 0.9 V sample, so the samples are read as millivolts
+* about 0.9 V to resolve the numerical floor.
 let reset_read = start + 55*tclk - 10n
 let signal_read = start + row + 11*tclk - 10n
-meas tran reset_sample find v(hold) at=$&reset_read
-meas tran signal_sample find v(hold) at=$&signal_read
-meas tran vref_sample find v(vref) at=$&reset_read
-let offset = 1e3*(reset_sample - signal_sample)
-echo "offset_mv = $&offset"
+let hold_mv = 1e3*(v(hold) - 0.9)
+let vref_mv = 1e3*(v(vref) - 0.9)
+meas tran reset_sample_mv find hold_mv at=$&reset_read
+meas tran signal_sample_mv find hold_mv at=$&signal_read
+meas tran vref_sample_mv find vref_mv at=$&reset_read
+let offset_mv = reset_sample_mv - signal_sample_mv
+print offset_mv
 
 * Digital CDS subtracts two samples of one reset level, so the op-amp's offset and the reset
 * switch's charge cancel in offset_mv. Mismatch moves the reset level itself instead, and
 * the hold's input range must absorb it.
-let reset_level = 1e3*(reset_sample - vref_sample)
-echo "reset_level_mv = $&reset_level"
+let reset_level_mv = reset_sample_mv - vref_sample_mv
+print reset_level_mv
 .endc
 .end
