@@ -3,10 +3,12 @@ Analog-supply rejection at 1 MHz
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-.param start=2u tclk=50n
-.param rows=1 row=20u shs_cycles=300 step=0 rowlogic=0 ripple=10m ripple_start=6u
+.param start=2u tclk=50n amplitude=10m period=1u
+.param rows=1 row=20u shs_cycles=300 step=0 rowlogic=0 ripple=1 ripple_start=6u
 .csparam start={start}
 .csparam tclk={tclk}
+.csparam amplitude={amplitude}
+.csparam period={period}
 
 xsupplies quiet vddd 0 bench_supplies
 xvref vref 0 bench_vref
@@ -16,8 +18,9 @@ xpixel col 0 0 bench_pixel start={start} rows={rows} step={step} rowlogic={rowlo
 xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
 xhold hold 0 bench_hold
 
-* 20 mV square ripple with 1 ns edges; it sits at -ripple until ripple_start
-vripple vdda quiet pulse({-ripple} {ripple} {ripple_start} 1n 1n 499n 1u)
+* 20 mV square ripple of 1 MHz with 1 ns edges, switched on by ripple; it sits at its low
+* level until ripple_start
+vripple vdda quiet pulse({-ripple*amplitude} {ripple*amplitude} {ripple_start} 1n 1n {period/2 - 1n} {period})
 
 .options method=gear reltol=1e-4
 .control
@@ -34,7 +37,7 @@ wrdata psrr.dat v(vdda) v(hold)
 * nominal gain of 4, since this run holds no pixel step to measure it by
 let t_start = 7u
 let t_stop = 15u
-let f_ripple = 1meg
+let f_ripple = 1/period
 let spacing = 46*50n
 let gain = 4
 print t_start t_stop f_ripple spacing gain > psrr.txt
@@ -44,9 +47,9 @@ print t_start t_stop f_ripple spacing gain > psrr.txt
 * signal conversion window. Nine rows run, so the ninth RST swings out beside the eighth
 * signal sample, and each sample is read 10 ns before its conversion window ends.
 set row_length = 5.125u
-let ripple_period = 1u
+let ripple_period = period
 let row_length = $row_length
-let ripple_amplitude = 10m
+let ripple_amplitude = amplitude
 let sampled_rows = 8
 print ripple_period row_length ripple_amplitude sampled_rows > psrr_rows.txt
 alterparam row=$row_length
@@ -77,7 +80,7 @@ foreach step 0 0.4
   destroy all
 
   alterparam rows=9
-  alterparam ripple=10m
+  alterparam ripple=1
   reset
   tran 1n 43.55u uic
   foreach k 0 1 2 3 4 5 6 7
