@@ -12,7 +12,7 @@ SIZED := build/sizer/kc_opamp.spice
 LAYOUT := build/layout/kc_opamp.gds
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all deps size netlist layout layout-png channel plots test check pending clean
+.PHONY: all deps size netlist layout layout-png channel crossings plots test check pending clean
 
 all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED) $(LAYOUT)
 
@@ -57,6 +57,10 @@ netlist:
 # the whole channel at tt, with its sequencer
 channel: all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# the blocks' shortest benches at the crossing corners, outside CI; writes doc/crossings.md
+crossings: all
+	sh benches/crossings.sh
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:
