@@ -4,6 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/kohl_column.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SEQUENCER := build/rtl/kc_sequencer.vvp
 OXIDE := build/benches/channel_oxide.inc
@@ -72,11 +73,12 @@ test: all
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-# print the open items whatever the verdict, then pass the verdict on
+# sign off every configuration, print the open items whatever the verdicts, then fail if one failed
 check: deps
 	$(MAKE) --no-print-directory all
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -16,6 +16,10 @@ vstimulus inp servo dc 0 ac 1
 xdut vdda 0 ibias inp inn out kc_opamp
 cload out 0 1p
 
+* Start Newton at the level, with the servo settled, because from the default guess the loop
+* can fall back to a transient operating point that sits far from the level
+.nodeset v(out)={level} v(filtered)={level} v(servo)=0.9 v(inp)=0.9
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
