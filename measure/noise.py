@@ -92,7 +92,12 @@ def is_flicker(part, parent):
     return any(mark in suffix for mark in FLICKER_MARKS)
 
 
-def spectra(table, opamp, nulling, sampling):
+def is_resistor(name, parts):
+    # The kit's r3_cmc resistors name their parts body and end, and no MOS part is so named
+    return any(parent == name and part[len(name) + 1 :].startswith("body") for part, parent in parts.items())
+
+
+def spectra(table, opamp, sampling):
     frequency, squares, totals, parts = split_sources(table)
     path = table.path
 
@@ -112,12 +117,13 @@ def spectra(table, opamp, nulling, sampling):
     if not inside:
         raise MeasureError(f"{path}: no noise source under {opamp}")
 
-    # Check that the nulling resistor is heard
-    resistor = [name for name in inside if f".{opamp}.{nulling}." in name]
+    # Check that the nulling resistor is heard. It is the op-amp's only resistor, drawn as one
+    # instance in the schematic and as a chain of segments in the extracted netlist.
+    resistor = [name for name in inside if is_resistor(name, parts)]
     if not resistor:
-        raise MeasureError(f"{path}: no noise source under {opamp}.{nulling}")
+        raise MeasureError(f"{path}: no resistor noise source under {opamp}, so the nulling resistor is missing")
     if not any(np.any(squares[name] > 0) for name in resistor):
-        raise MeasureError(f"{path}: {opamp}.{nulling} makes no noise, so its model is silent in .noise")
+        raise MeasureError(f"{path}: the nulling resistor under {opamp} makes no noise, so its model is silent in .noise")
 
     # Set the sample switch apart, because the hold's kT/C already holds its noise
     switch = [name for name in totals if f".{sampling}." in name and name not in inside]
@@ -145,7 +151,7 @@ def measure(folder, arguments):
 
     table = read_dat(folder / "noise.dat", scale="frequency")
     progress(f"integrating {table.path} from {table.scale[0]:.3g} Hz to {table.scale[-1]:.3g} Hz")
-    frequency, groups, sampling = spectra(table, arguments.opamp.lower(), arguments.nulling.lower(), arguments.sampling.lower())
+    frequency, groups, sampling = spectra(table, arguments.opamp.lower(), arguments.sampling.lower())
 
     # Refer every term to the pixel
     gain = settings["gain"]
@@ -163,7 +169,6 @@ def measure(folder, arguments):
 
 def configure(parser):
     parser.add_argument("--opamp", required=True, help="instance path of the op-amp (for example xdut.xoa)")
-    parser.add_argument("--nulling", default="xrz", help="nulling resistor instance inside the op-amp (default: xrz)")
     parser.add_argument("--sampling", required=True,
                         help="instance path of the sample switch, whose noise the hold's kT/C holds (for example xdut.xssmp)")
 

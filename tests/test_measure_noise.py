@@ -181,13 +181,32 @@ def test_missing_source(tmp_path):
 
 def test_silent_resistor(tmp_path):
     write_noise(tmp_path, channel(20e-9, 1e-12, 10e-9, resistor=0.0))
-    assert_fails(run_module(tmp_path, *OPAMP), "xdut.xoa.xrz makes no noise")
+    assert_fails(run_module(tmp_path, *OPAMP), "the nulling resistor under xdut.xoa makes no noise")
 
 
 def test_no_resistor(tmp_path):
     devices = [parts for parts in channel(20e-9, 1e-12, 10e-9) if ".xrz." not in next(iter(parts))]
     write_noise(tmp_path, devices)
-    assert_fails(run_module(tmp_path, *OPAMP), "no noise source under xdut.xoa.xrz")
+    assert_fails(run_module(tmp_path, *OPAMP), "no resistor noise source under xdut.xoa")
+
+
+def test_resistor_in_segments_is_heard(tmp_path):
+    # An extracted nulling resistor is a chain of segments named by the extractor
+    devices = [parts for parts in channel(20e-9, 1e-12, 10e-9) if ".xrz." not in next(iter(parts))]
+    for segment in ("x2", "x5", "x9"):
+        devices.append(device(f"onoise_n.xdut.xoa.{segment}.nr1", flat(2e-9), np.zeros_like(FREQUENCY), "r3_cmc"))
+    write_noise(tmp_path, devices)
+    result = figures(run_module(tmp_path, *OPAMP))
+    band = FREQUENCY[0], FREQUENCY[-1]
+    expected = white_variance(2 * 20e-9**2 + 3 * 2e-9**2, *band)
+    assert result["opamp_thermal_uv"] == pytest.approx(math.sqrt(expected) / GAIN * 1e6, rel=1e-4)
+
+
+def test_resistor_outside_the_opamp_is_not_the_nulling_one(tmp_path):
+    devices = [parts for parts in channel(20e-9, 1e-12, 10e-9) if ".xrz." not in next(iter(parts))]
+    devices.append(device("onoise_n.xdut.xsw.xrz.nr1", flat(2e-9), np.zeros_like(FREQUENCY), "r3_cmc"))
+    write_noise(tmp_path, devices)
+    assert_fails(run_module(tmp_path, *OPAMP), "no resistor noise source under xdut.xoa")
 
 
 @pytest.mark.parametrize("path", ["xdut.xsample", "xdut.xoa"], ids=["misspelt", "inside_the_opamp"])
