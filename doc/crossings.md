@@ -8,31 +8,31 @@ corner holds: slow MOS at -20 C and 3.0 V with bcs passives (ss_cold_bcs), and f
 which includes signoff/kohl_column.toml, so every row is judged as in the sign-off. Because
 --corner replaces each row's corners, the shifter's own rows at VDDA 3.6 V run at both too.
 
-Run on 2026-12-25 13:41 UTC at revision e14ff55, exit status 0:
+Run on 2026-12-25 13:52 UTC at revision a5bcfdf, exit status 0:
 
 ```
-signoff sim benches/crossings.toml openloop loop_reset settle pedestal shifter --corner ss_cold_bcs,ff_hot_wcs -j 3
+signoff sim benches/crossings.toml openloop loop_reset settle pedestal shifter --corner ss_cold_bcs,ff_hot_wcs -j 6
 ```
 
 ```
-settle ss_cold_bcs: settle_us=0.3778, settled=1, final_v=2.4983, error_end_mv=-0.013319, late_error_mv=0.10154
-settle ff_hot_wcs: settle_us=0.53519, settled=1, final_v=2.4986, error_end_mv=0.012432, late_error_mv=0.35836
-openloop ss_cold_bcs: gain=74.406..83.81, gain_db=74.406, worst_level_v=2.52
-openloop ff_hot_wcs: gain=68.772..81.267, gain_db=68.772, worst_level_v=2.52
-loop_reset ss_cold_bcs: pm_deg=83.665, ugf_hz=1.6894e+07
-loop_reset ff_hot_wcs: pm_deg=86.363, ugf_hz=1.112e+07
-pedestal ss_cold_bcs: dark_settled=0.89892, dark_held=0.89893, bright_settled=2.4983, bright_held=2.4985, pedestal_mv=0.233, pedestal_dark_mv=0.0009, pedestal_bright_mv=0.233, pedestal_difference_mv=0.2321
-pedestal ff_hot_wcs: dark_settled=0.8995, dark_held=0.89945, bright_settled=2.4986, bright_held=2.4987, pedestal_mv=0.14, pedestal_dark_mv=-0.0532, pedestal_bright_mv=0.14, pedestal_difference_mv=0.1932
+settle ss_cold_bcs: settle_us=0.32627, settled=1, final_v=2.4976, error_end_mv=-0.0048155, late_error_mv=0.056804
+settle ff_hot_wcs: settle_us=0.45528, settled=1, final_v=2.4979, error_end_mv=0.010812, late_error_mv=0.22471
+openloop ss_cold_bcs: gain=75.867..80.592, gain_db=75.867, worst_level_v=2.52
+openloop ff_hot_wcs: gain=72.173..78.448, gain_db=72.173, worst_level_v=2.52
+loop_reset ss_cold_bcs: pm_deg=96.1, ugf_hz=2.6972e+07
+loop_reset ff_hot_wcs: pm_deg=100.6, ugf_hz=1.793e+07
+pedestal ss_cold_bcs: dark_settled=0.89845, dark_held=0.8985, bright_settled=2.4976, bright_held=2.4979, pedestal_mv=0.286, pedestal_dark_mv=0.0534, pedestal_bright_mv=0.286, pedestal_difference_mv=0.2326
+pedestal ff_hot_wcs: dark_settled=0.89904, dark_held=0.89903, bright_settled=2.498, bright_held=2.4981, pedestal_mv=0.182, pedestal_dark_mv=-0.0085, pedestal_bright_mv=0.182, pedestal_difference_mv=0.1905
 shifter ss_cold_bcs: logic=1.08, high=3, low=7.6355e-06, high_b=3, low_b=1.7436e-11, t_in=4.0087e-07..7.0086e-07, t_out=4.0472e-07..7.0372e-07, t_out_b=4.0424e-07..7.0385e-07, delay_ns=3.8462, skew_ns=0.4975, oxide_v=2.5841
 shifter ff_hot_wcs: logic=1.08, high=3, low=1.2709e-05, high_b=3, low_b=1.0547e-05, t_in=4.0071e-07..7.0071e-07, t_out=4.037e-07..7.0274e-07, t_out_b=4.0327e-07..7.0288e-07, delay_ns=2.986, skew_ns=0.4343, oxide_v=2.5948
 shifter ss_cold_bcs vdd=3.6: logic=1.08, high=3.6, low=7.5464e-06, high_b=3.6, low_b=4.2226e-10, t_in=4.0087e-07..7.0086e-07, t_out=4.0492e-07..7.0438e-07, t_out_b=4.0418e-07..7.0491e-07, delay_ns=4.0556, skew_ns=0.7521, oxide_v=2.5845
 shifter ff_hot_wcs vdd=3.6: logic=1.08, high=3.6, low=1.2591e-05, high_b=3.6, low_b=1.0687e-05, t_in=4.0071e-07..7.0072e-07, t_out=4.0342e-07..7.027e-07, t_out_b=4.0279e-07..7.0314e-07, delay_ns=2.7078, skew_ns=0.6284, oxide_v=2.6581
-row settling, met on the schematic: 0.535194 us (at most 1.5) at ff_hot_wcs; 2 values from 0.3778 to 0.53519
-row dc_gain, met on the schematic: 68.7715 dB (at least 66) at ff_hot_wcs; 2 values from 68.772 to 74.406
-row settling_1us, met on the schematic: 0.535194 us (at most 1) at ff_hot_wcs; 2 values from 0.3778 to 0.53519
-row reset_phase_margin, met on the schematic: 83.6652 deg (at least 45) at ss_cold_bcs; 2 values from 83.665 to 86.363
-row late_row_logic, met on the schematic: 0.358359 mV (at most 1) at ff_hot_wcs; 2 values from 0.10154 to 0.35836
-row pedestal, met on the schematic: 0.233 mV (at most 0.5) at ss_cold_bcs; 2 values from 0.14 to 0.233
+row settling, met on the schematic: 0.455277 us (at most 1.5) at ff_hot_wcs; 2 values from 0.32627 to 0.45528
+row dc_gain, met: 72.1729 dB (at least 66) at ff_hot_wcs; 2 values from 72.173 to 75.867
+row settling_1us, met on the schematic: 0.455277 us (at most 1) at ff_hot_wcs; 2 values from 0.32627 to 0.45528
+row reset_phase_margin, met on the schematic: 96.1 deg (at least 45) at ss_cold_bcs; 2 values from 96.1 to 100.6
+row late_row_logic, met on the schematic: 0.224714 mV (at most 1) at ff_hot_wcs; 2 values from 0.056804 to 0.22471
+row pedestal, met on the schematic: 0.286 mV (at most 0.5) at ss_cold_bcs; 2 values from 0.182 to 0.286
 row shifter_delay, met on the schematic: 3.8462 ns (at most 10) at ss_cold_bcs; 2 values from 2.986 to 3.8462
 row shifter_weakest, met on the schematic: 4.0556 ns (at most 10) at ss_cold_bcs vdd=3.6; 2 values from 2.7078 to 4.0556
 row shifter_oxide_weakest, met on the schematic: 2.658057 V (at most 3.3) at ff_hot_wcs vdd=3.6; 2 values from 2.5845 to 2.6581
