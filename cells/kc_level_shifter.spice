@@ -29,7 +29,7 @@ xdtn pullup_mid vdda pullup_outb vss sg13_hv_nmos w=1u l=0.45u $ always-on pass 
 xdtp pullup_mid vddd pullup_outb vdda sg13_hv_pmos w=1u l=0.4u
 
 * Drive out and out_b from 0 V to VDDA through cascodes on VDDD
-xoup rise_out pullup_out vdda vdda sg13_hv_pmos w=10u l=0.4u ng=2 $ two in series into about 25 fF of switch gate
+xoup rise_out pullup_out vdda vdda sg13_hv_pmos w=10u l=0.4u ng=2 $ two in series, sized for the reset switch, the larger of the two switch loads
 xouc out vddd rise_out rise_out sg13_hv_pmos w=10u l=0.4u ng=2
 xonc out vddd fall_out vss sg13_hv_nmos w=6u l=0.45u ng=2 $ loses to the pull-up, so out waits for the latch and sags little
 xond fall_out in_b vss vss sg13_hv_nmos w=6u l=0.45u ng=2
