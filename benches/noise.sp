@@ -23,8 +23,9 @@ lpath sum out 1e6
 * Nodes left floating at DC by an off switch get 1 TOhm to ground for the operating point.
 * The sparse solver is set because KLU breaks .noise.
 .options method=gear reltol=1e-4 rshunt=1e12 itl1=300 sparse
-* start Newton with the loop at vref, where the check expects it
-.nodeset v(out)=0.9 v(sum)=0.9
+* start Newton with the loop and the hold behind the closed sample switch at vref, where the
+* check expects them; without the hold the extracted core fell back to a transient point at ss_cold
+.nodeset v(out)=0.9 v(sum)=0.9 v(hold)=0.9
 .control
 set num_threads=1
 set wr_vecnames

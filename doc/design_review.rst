@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had only the requirements and the
-plan (R1 to R10). A second reading of the plan and the specification raised R11 and R12. Each
-finding below was worked through against the plan and fixed there, and no limit of the
-specification was eased to close one.
+plan (R1 to R10). A second reading of the plan and the specification raised R11 and R12. A
+review of the first landed channel raised R13 to R21, and a review of the revised plan for
+closing the corners and drawing the op-amp raised R22 to R26. Each finding below was worked
+through and fixed, and no limit of the specification was eased to close one.
 
 Severity is serious where the channel would ship broken or a row would pass on a false figure,
 moderate where a figure would mislead, and minor where a term was counted wrong.
@@ -110,3 +111,113 @@ moderate where a figure would mislead, and minor where a term was counted wrong.
      - The ``settle`` bench at every corner, and the ``late_row_logic`` row, whose run drops the
        transfer gate at cycle 84 and holds the signal sample within 1 mV of the quiet final
        value.
+   * - R13
+     - The sample switch left a pedestal of 1.6 mV (tt) to 2.2 mV (ff_hot) on the held 2.5 V
+       sample and up to 0.7 mV at 0.9 V, and the settle bench's reference stopped before the
+       switch opened, so no figure saw it.
+     - Moderate
+     - The sample switch is one finger of each type with exact half-size dummies, sized from the
+       measured charge split at both levels (NMOS 1.25 um, PMOS 3.5 um).
+     - The ``pedestal`` bench and row (at most 0.5 mV at 0.9 V and 2.5 V, every corner), read
+       from two rows at the end of each conversion window, and the same bench at the crossings.
+   * - R14
+     - M7 sat 60 mV from triode at 2.5 V, 3.0 V and 85 C, and the gain fell to 66.4 dB at 2.55 V,
+       because the sizer held its margins at tt only.
+     - Moderate
+     - The sizer writes every saturation and swing margin at every corner and at output levels
+       of 0.88, 1.70 and 2.52 V. The levels widen the channel's 0.9 to 2.5 V range by 3 sigma of
+       the reset level, its largest shift without mismatch and half the ripple.
+     - The ``openloop`` bench (``dc_gain``) at those levels and every corner, extracted, and the
+       sizer's final check, which prints M7's margin (191 mV at 2.52 V, ss_hot).
+   * - R15
+     - The rejection bench held SHS closed, so it missed the supply's coupling into the held
+       samples, which the worst pair of samples put at 37 dB against the printed 47 dB.
+     - Moderate
+     - The ``psrr`` bench adds eight real rows of 5.125 us at the dark and the bright level in
+       one run, so the 1 MHz ripple walks through eight phases of the row, and reports the worse
+       of the 1 MHz component and the worst sampled error.
+     - The ``psrr`` row at every corner, and ``tests/test_measure_psrr.py``.
+   * - R16
+     - The offset figure was the simulator's tolerance. A sample switch four times too wide still
+       printed -0.0005 mV.
+     - Moderate
+     - The offset figure stays at the sign-off's tolerance with its floor measured once at a
+       tenth of it (``doc/offset_floor.md``). The reset level, which mismatch does move, gets
+       its own row.
+     - The ``reset_level`` row (mean plus and minus 3 sigma within 10 mV over 30 samples).
+   * - R17
+     - With the unity-gain target moved to 34 MHz or the gain to 78 dB, the sizer cycled until
+       the iteration cap, because only constants were refitted and the trust region never
+       shrank.
+     - Serious
+     - Local exponents fitted from device copies at each operating point, a trust region that
+       halves on a reversed step or a growing prediction error, and a proximal term.
+     - ``tests/test_sizer.py`` converges at gbw 34 MHz and at gain 78 dB within 20 iterations.
+   * - R18
+     - The sizer's AC run solved its own operating point, which could fall back to a transient
+       one (out at 0.016 V, M6 in triode) and be printed as ngspice's answer.
+     - Serious
+     - The AC and noise runs' operating points are compared with the op point that fed the
+       refit, and a device below the fit's inversion floor stops the run.
+     - ``tests/test_sizer.py`` (a failed AC operating point and a failed noise operating point).
+   * - R19
+     - A factor of 2 on the gbw, gain or slew constraint, vcm_high for vcm_low, or a sign flip in
+       the (1 + lambda VDS) refit passed every sizer test.
+     - Moderate
+     - Every constraint at every corner is checked against values worked by hand from recorded
+       operating points of the five corners.
+     - ``tests/test_sizer.py``.
+   * - R20
+     - The sizer reported convergence while ngspice's unity-gain frequency was 6 % short, because
+       gm1/Cc left out the second pole and the zero.
+     - Moderate
+     - The unity-gain model includes the nulling zero and both poles, and a final check compares
+       ngspice with every target at every level and corner and fails where one misses.
+     - The sizer's final check, run by ``make`` in CI.
+   * - R21
+     - The refit clamped a subthreshold overdrive, the solver accepted an unattained infimum,
+       the compensation fault edited the generated netlist, the openloop worst pick had no test,
+       and the sample switch's noise was counted twice.
+     - Minor
+     - The refit stops on a device below the floor, the solver checks stationarity, the fault
+       patches the sizer's device table, the worst pick is a tested script, and the sample
+       switch's noise stays in the hold's kT/C alone.
+     - ``tests/test_gp.py``, ``tests/test_measure_openloop.py``, ``tests/test_measure_noise.py``,
+       and the ``compensation_on_mirror`` fault in ``signoff/kc_opamp.toml``.
+   * - R22
+     - One Rz cannot hold Rz gm6 between 1 + CL/Cc and 1.3 times that at every corner, so the
+       multi-corner program would be infeasible.
+     - Serious
+     - The lower bound stays at every corner, and the upper becomes a cap on the plateau above
+       the zero, beta gm1 Rz at most 0.5.
+     - The sizer run in CI, and the ``phase_margin`` and ``reset_phase_margin`` rows.
+   * - R23
+     - A trust region that falls back to no region cycles, and one halved six times fakes
+       convergence.
+     - Moderate
+     - An infeasible region gives its least-violation point and grows one step. A run converges
+       only with its last step strictly inside the region and every corner's ngspice figures
+       meeting their targets.
+     - ``tests/test_sizer.py`` (moved targets, refit that cannot converge).
+   * - R24
+     - The out trunk would cross the input pair beside the inn strap, and every fF from out to
+       inn adds to Cf.
+     - Moderate
+     - The out trunk runs on the side of the core away from the inn strap.
+     - The ``inn_out_coupling`` row in ``signoff/kc_opamp.toml`` (at most 1 fF, extracted).
+   * - R25
+     - Eight ripple phases as separate runs, and a microvolt offset at 30 samples, would be the
+       longest runs.
+     - Moderate
+     - The ripple walks through consecutive rows of one run, and the offset stays at the
+       sign-off's tolerance with its floor measured once.
+     - The ``psrr`` and ``offset`` benches.
+   * - R26
+     - Eight phases fold harmonics into the 1 MHz bin, the pedestal needs two rows, 5 nm widths
+       are no drawable fingers, LVS cannot read ideal capacitors, and the thermal noise factor
+       was never refitted.
+     - Minor
+     - The component comes from the held record alone, the pedestal bench runs two rows, the
+       sizer writes ng and snaps each finger to 10 nm, its netlist holds no capacitors, and the
+       noise factor is refitted at each corner.
+     - The ``pedestal`` and ``psrr`` benches, LVS of the drawn core, and ``tests/test_sizer.py``.
