@@ -10,4 +10,4 @@ The deck set nodesets on out and the summing node only. The hold sits on out thr
 
 ## Fix
 
-The nodeset now starts the hold at vref too. Shunts of 10 GOhm (as the loop benches use) also converged, but they add noise current at the high-impedance summing node, so they were not taken. The output check in the deck, which caught this, stays.
+The nodeset now starts the hold at vref too. Shunts of 10 GOhm (as the loop benches use) also converged, but their thermal noise power is 100 times that of the 1 TOhm shunts, and their effect on the figure was not measured, so the nodeset was taken instead. The output check in the deck, which caught this, stays.
