@@ -25,10 +25,10 @@ cload out 0 1p
 set num_threads=1
 
 * The channel's output runs from its reset level, vref = 0.9 V, to 2.5 V after a 0.4 V pixel
-* step times 4. The levels widen that range by 20 mV at each end: 3 sigma of the reset level
-* over the 30 mismatch samples (8.4 mV, offset bench at tt), its largest shift without
-* mismatch (1.1 mV, ss and -20 C), and half the 20 mV supply ripple, which takes 10 mV of the
-* load's headroom at its trough. The sum, 19.5 mV, is rounded up to 20 mV.
+* step times 4. The levels widen that range by 20 mV at each end: the reset level's mean and
+* 3 sigma over the 30 mismatch samples (9.0 mV, offset bench at tt), its further shift without
+* mismatch at the worst corner (0.3 mV, ss_cold), and half the 20 mV supply ripple, which takes
+* 10 mV of the load's headroom at its trough. The sum, 19.3 mV, is rounded up to 20 mV.
 set levels = ( 0.88 1.70 2.52 )
 foreach target $levels
   alterparam level=$target

@@ -13,12 +13,12 @@ The bench reads each sample in millivolts about 0.9 V, because `meas` keeps 7 di
 
 | Figure (tt, 30 samples) | reltol 1e-4 | reltol 1e-5 |
 |---|---|---|
-| Offset sigma (uV) | 0.373 | 0.049 |
-| Offset mean (uV) | -0.37 | -0.16 |
-| Offset range (uV) | -1.21 to +0.51 | -0.33 to -0.09 |
-| Reset level mean (mV) | -0.038 | -0.032 |
-| Reset level sigma (mV) | 2.800 | 2.800 |
+| Offset sigma (uV) | 0.500 | 0.061 |
+| Offset mean (uV) | -0.36 | -0.11 |
+| Offset range (uV) | -1.49 to +0.68 | -0.23 to +0.01 |
+| Reset level mean (mV) | -1.500 | -1.495 |
+| Reset level sigma (mV) | 2.503 | 2.502 |
 
-Between the two tolerances each sample's offset moves by 0.42 uV rms and 1.05 uV at most, and 5 of the 30 change sign. The offset figure at the sign-off's tolerance (0.373 uV sigma) is therefore the floor itself, about 0.4 uV, and you should read it as "below 0.4 uV" against the 2 mV limit. The reset level moves by 7 uV rms between the tolerances, 0.25 % of its sigma, so it is resolved.
+Between the two tolerances each sample's offset moves by 0.54 uV rms and 1.26 uV at most, and 8 of the 30 change sign. The offset figure at the sign-off's tolerance (0.50 uV sigma) is therefore the floor itself, and you should read it as "below 0.5 uV" against the 2 mV limit. The reset level moves by 5.5 uV rms between the tolerances, 0.2 % of its sigma, so it is resolved.
 
-These figures come from the runs above on the sample switch of one finger each (NMOS 1.25 um, PMOS 3.5 um), with the op-amp from the sizer as of this revision.
+The sigmas are signoff's, over the 30 samples with n - 1. The runs were made on the channel with the drawn op-amp core extracted and the sample switch of one finger each (NMOS 1.25 um, PMOS 3.5 um), on 2026-12-25.
