@@ -5,7 +5,7 @@ The channel uses digital CDS. With no pixel step, the reset sample and the signa
 The sign-off runs the offset bench at reltol 1e-4. Its floor was measured once, outside CI, by running the same 30 fixed-seed samples at a tenth of that tolerance and comparing sample by sample:
 
 ```
-signoff sim signoff/kohl_column.toml offset --corner tt -j 3 --out build/offset_base
+signoff sim signoff/kohl_column.toml offset --corner tt -j 8 --out build/offset_base
 signoff sim signoff/kohl_column.toml offset --corner tt -j 3 --at tolerance=1e-5 --out build/offset_floor
 ```
 
