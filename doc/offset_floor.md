@@ -6,7 +6,7 @@ The sign-off runs the offset bench at reltol 1e-4. Its floor was measured once, 
 
 ```
 signoff sim signoff/kohl_column.toml offset --corner tt -j 8 --out build/offset_base
-signoff sim signoff/kohl_column.toml offset --corner tt -j 3 --at tolerance=1e-5 --out build/offset_floor
+signoff sim signoff/kohl_column.toml offset --corner tt -j 8 --at tolerance=1e-5 --out build/offset_floor
 ```
 
 The bench reads each sample in millivolts about 0.9 V, because `meas` keeps 7 digits, which is 0.1 uV of a 0.9 V sample.
