@@ -14,7 +14,7 @@ from measure.data import read_dat  # noqa: E402
 from measure.loop import loop_gain, read_run  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
-NOTE = "schematic, signoff run of 2026-12-25"
+NOTE = "op-amp extracted, signoff run of 2026-12-25"
 
 
 def corner_folder(runs, bench, corner):

@@ -2,7 +2,7 @@
 
 Kohl-Column is a correlated-double-sampling column amplifier for a CMOS image sensor on IHP SG13G2. Each column has a switched-capacitor amplifier with a gain of Cs/Cf = 4. In reset the op-amp runs in unity feedback with its output at vref, and Cs charges to the pixel's reset level. After reset the output is sampled onto the column ADC's 1 pF hold capacitor (SHR). When the pixel's transfer gate fires, the column falls by up to 0.4 V, the output rises by up to 1.6 V, and it is sampled again (SHS). The ADC converts each sample while the sample switch is open and subtracts the two, so the op-amp's offset and the reset switch's charge and kT/C noise cancel.
 
-All figures here are on the schematic, with estimated wire loads (0.1 fF per um of route) and MIM bottom-plate estimates. They come from `signoff run signoff/kohl_column.toml` of 2026-12-25 unless a line says otherwise. No layout is drawn yet, so no figure is extracted.
+The op-amp core (kc_opamp with its compensation and bias mirror) is drawn, and every channel figure below simulates it extracted from its layout. The switches, the level shifters and the capacitor network stay schematic, with estimated wire loads (0.1 fF per um of route) and MIM bottom-plate estimates. The figures come from `signoff run signoff/kohl_column.toml` and `signoff run signoff/kc_opamp.toml` of 2026-12-25 at revision 90f4991 unless a line says otherwise.
 
 ## Ports of kc_channel
 
@@ -45,42 +45,75 @@ The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), 
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Settling to 1 mV (us) | at most 1.5 | 0.439 | 0.554 | 0.466 | 0.359 | 0.430 |
-| Open-loop DC gain, worst of 0.9, 1.7, 2.5 V out (dB) | at least 66 | 80.7 | 69.1 | 75.3 | 81.9 | 69.8 |
-| Phase margin, CDS loop (deg) | at least 55 | 96.7 | 95.4 | 99.7 | 97.4 | 93.6 |
-| Phase margin, reset loop (deg) | at least 45 | 86.2 | 84.2 | 93.9 | 85.8 | 77.4 |
-| Supply rejection at 1 MHz (dB) | at least 25 | 48.2 | 49.2 | 49.2 | 47.2 | 47.2 |
-| Noise after CDS (uV rms) | at most 200 | 129.7 | 138.3 | 115.2 | 122.9 | 148.5 |
-| Channel CDS gain | 3.92 to 4.08 | 4.0031 | 4.0032 | 4.0028 | 4.0042 | 4.0048 |
-| Largest gate-oxide voltage (V) | at most 3.3 | 2.74 | 2.57 | 2.56 | 3.04 | 2.58 |
-| Level shifter delay (ns) | at most 10 | 2.60 | 4.78 | 3.91 | 1.61 | 3.04 |
-| Signal sample with the transfer gate falling at cycle 84 (mV from final) | at most 1 | 0.197 | 0.380 | 0.229 | 0.105 | 0.206 |
+| Settling to 1 mV (us) | at most 1.5 | 0.382 | 0.467 | 0.404 | 0.315 | 0.367 |
+| Open-loop DC gain, worst of 0.88, 1.70, 2.52 V out (dB) | at least 66 | 78.46 | 72.09 | 75.87 | 79.05 | 72.17 |
+| Phase margin, CDS loop (deg) | at least 55 | 103.6 | 101.9 | 107.6 | 104.4 | 99.4 |
+| Phase margin, reset loop (deg) | at least 45 | 99.8 | 98.2 | 106.0 | 98.5 | 89.5 |
+| Supply rejection at 1 MHz (dB) | at least 25 | 43.1 | 44.0 | 43.9 | 42.0 | 42.0 |
+| Noise after CDS (uV rms) | at most 200 | 118.6 | 128.9 | 108.2 | 110.6 | 134.1 |
+| Channel CDS gain | 3.92 to 4.08 | 3.9985 | 3.9985 | 3.9987 | 3.9986 | 3.9986 |
+| Largest fit residual of the channel (mV) | | 0.21 | 0.18 | 0.18 | 0.24 | 0.20 |
+| Largest gate-oxide voltage (V) | at most 3.3 | 2.88 | 2.71 | 2.64 | 3.08 | 2.57 |
+| Pedestal, larger of 0.9 and 2.5 V (mV) | at most 0.5 | 0.153 | 0.196 | 0.199 | 0.097 | 0.277 |
+| Level shifter delay (ns) | at most 10 | 2.56 | 4.70 | 3.85 | 1.59 | 2.99 |
+| Signal sample with the transfer gate falling at cycle 84 (mV from final) | at most 1 | 0.119 | 0.238 | 0.141 | 0.057 | 0.119 |
 
-At tt alone: analog supply power 0.189 mW (limit 0.6 mW, two rows of the transient), channel gain 4.0031 (limit 3.96 to 4.04), and an output offset sigma of 0.0028 mV over 30 fixed-seed mismatch samples (limit 2 mV). At ss_cold with VDDA at 3.6 V, the level shifter's weakest case, its delay is 4.14 ns and its largest gate-oxide voltage 2.57 V. The stretch row, settling in 1 us, is met at every corner. The gate-oxide, late row-logic and level-shifter rows are the project's own. The sequencer's reset test in Icarus finds no unknown output.
+At tt alone: analog supply power 0.250 mW (limit 0.6 mW, two rows of the transient) and channel gain 3.9985 (limit 3.96 to 4.04). Over 30 fixed-seed mismatch samples at tt, the output offset sigma is 0.50 uV (limit 2 mV), and the reset level lies between -9.01 and +6.01 mV of vref at its mean plus and minus 3 sigma (limit 10 mV each side). At ss_cold with VDDA at 3.6 V, the level shifter's weakest case, its delay is 4.06 ns and its largest gate-oxide voltage 2.58 V. The stretch row, settling in 1 us, is met at every corner. The pedestal, reset-level, gate-oxide, late row-logic and level-shifter rows are the project's own. The sequencer's reset test in Icarus finds no unknown output.
 
-Settling is measured on the hold from the midpoint of a 0.4 V pixel step to the last exit from a 1 mV band about the final value of a quiet reference run, with the row logic switching. Supply rejection comes from a transient with a 20 mV square ripple of 1 MHz on VDDA, times 2 sin(pi f T) for the 2.3 us between the two samples, referred to the pixel by the gain of 4. The channel gain is the least-squares slope of the CDS output over five rows stepping 0 to 0.4 V, with the sequencer in d_cosim and a 20 mV ripple of 0.95 us period on VDDA. The largest fit residual is 0.82 mV (ff_cold).
+Settling is measured on the hold from the midpoint of a 0.4 V pixel step to the last exit from a 1 mV band about the final value of a quiet reference run, with the row logic switching. The channel gain is the least-squares slope of the CDS output over five rows stepping 0 to 0.4 V, with the sequencer in d_cosim and a 20 mV ripple of 0.95 us period on VDDA. The open-loop gain is taken at output levels that widen the channel's 0.9 to 2.5 V range by 20 mV at each end, which covers the reset level's mean and 3 sigma (9.0 mV), its further shift at the worst corner without mismatch (0.3 mV at ss_cold) and half the ripple.
 
 ![Settling](settling.png)
 
 ![Loop gain](loop_gain.png)
 
-Below 1 kHz the amplify-phase curves show the loop benches' own DC path, 1 MH across the open reset switch, resonating with Cf near 225 Hz. The switched-capacitor loop has no DC path in SHS and lasts 1.7 us, so that part of the curve describes the bench, not the product; the crossing near 3.4 MHz is four decades above it.
+Below 1 kHz the amplify-phase curves show the loop benches' own DC path, 1 MH across the open reset switch, resonating with Cf near 225 Hz. The switched-capacitor loop has no DC path in SHS and lasts 1.7 us, so that part of the curve describes the bench, not the product.
 
 ![Channel transfer](channel_transfer.png)
 
 The plots are generated by `make plots` (doc/plots.py) from the same signoff run.
 
+## Crossings
+
+Each block's shortest bench has been run once, outside CI, at the two crossings of the ranges that no corner holds: ss at -20 C and 3.0 V with bcs passives, and ff at 85 C and 3.0 V with wcs passives. Every row of those benches is met there. The worst figures are a pedestal of 0.286 mV and a reset-loop margin of 96.1 deg (ss_cold_bcs), and a settling time of 0.455 us and an open-loop gain of 72.17 dB (ff_hot_wcs). `make crossings` reruns them and writes doc/crossings.md with the command and its whole output.
+
+## Supply rejection
+
+The psrr row reports the worse of two figures, both referred to the pixel. The first is the 1 MHz component of the held output in a record with SHS held closed through a 20 mV square ripple, multiplied by 2 sin(pi f T) for the 2.3 us between the two samples and divided by the gain. The second is the sampled error. Eight consecutive rows of 5.125 us run at each of the dark (no step) and the bright (0.4 V step) level, so the 1 MHz ripple walks through eight phases of the row. A row's error is its CDS result (reset sample minus signal sample, each read 10 ns before its conversion window ends) minus that of a quiet row at the same level, divided by the quiet rows' CDS gain. The sampled figure is the square's amplitude, 10 mV, over the largest such error.
+
+| Figure (dB) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1 MHz component, SHS held | 48.1 | 49.2 | 49.1 | 47.0 | 47.1 |
+| Sampled error, eight phases, dark and bright | 43.1 | 44.0 | 43.9 | 42.0 | 42.0 |
+
+The sampled error is the larger everywhere, 79 uV at ff_cold and ff_hot.
+
 ## Noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise after CDS is an estimate. The .noise density at the op-amp output, in the SHS configuration with a noiseless 1 MH path across the open reset switch, is weighted by 4 sin^2(pi f T) for the 2.3 us between samples and integrated from 1 Hz to 1 GHz. The two samples' kT/C on the hold is added once, and the sum is divided by the gain from the pixel to the output. The bench reads both the hold's capacitance and that gain from one AC point at 30 kHz of the same circuit: the kit's MIM makes the 1 pF hold 0.90 pF at bcs passives and 1.10 pF at wcs, and the gain is 3.998 at tt. The pixel's own source resistor is silent in this bench.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise after CDS is an estimate. The .noise density at the op-amp output, in the SHS configuration with a noiseless 1 MH path across the open reset switch, is weighted by 4 sin^2(pi f T) for the 2.3 us between samples and integrated from 1 Hz to 1 GHz. The two samples' kT/C on the hold is added once, and the sum is divided by the gain from the pixel to the output. The bench reads both the hold's capacitance and that gain from one AC point at 30 kHz of the same circuit. The sample switch's own sources are left out of the sum, because the hold's kT/C already holds them, and are printed apart. The pixel's own source resistor is silent in this bench.
 
 | Term (uV rms, pixel-referred) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Op-amp thermal, with the nulling resistor | 121.7 | 128.6 | 107.8 | 116.3 | 139.6 |
-| Op-amp flicker | 32.7 | 37.2 | 29.9 | 28.7 | 35.8 |
-| Switches, shifters and other devices | 20.6 | 25.3 | 18.9 | 16.5 | 24.6 |
+| Op-amp thermal, with the nulling resistor | 111.9 | 121.3 | 102.2 | 104.7 | 126.7 |
+| Op-amp flicker | 32.0 | 36.5 | 29.2 | 28.0 | 35.1 |
+| Reset switch, shifters and other devices | 0.5 | 0.6 | 0.4 | 0.4 | 0.6 |
 | Hold kT/C, two samples | 22.8 | 23.7 | 19.9 | 22.0 | 26.2 |
-| Total | 129.7 | 138.3 | 115.2 | 122.9 | 148.5 |
+| Total | 118.6 | 128.9 | 108.2 | 110.6 | 134.1 |
+| Sample switch at the op-amp output, not added | 24.9 | 26.6 | 22.4 | 22.6 | 28.0 |
+
+## Offset and reset level
+
+The ADC subtracts the two samples. With no pixel step, both samples read one output level, frozen when RST opened, so the op-amp's offset and the reset switch's charge and kT/C appear in both and cancel. The offset figure is therefore near zero at every mismatch sample. At the sign-off's tolerance (reltol 1e-4) it is 0.50 uV sigma, and a rerun of the same 30 samples at reltol 1e-5 gives 0.061 uV, so 0.5 uV is the simulator's floor rather than a property of the channel (doc/offset_floor.md).
+
+Mismatch moves the reset level instead, by 2.50 mV sigma about a mean of -1.50 mV at tt. The ADC's hold input range is 0.88 to 2.52 V. Less the channel's 0.9 to 2.5 V swing and half the 20 mV ripple, that leaves 10 mV each side, which is the limit of the reset_level row on the mean plus and minus 3 sigma.
+
+## Sample switch
+
+The sample switch is one NMOS (1.25 um by 0.45 um) and one PMOS (3.5 um by 0.4 um) with half-size dummies on the hold side. The sizes are set by the pedestal that the switch leaves on the hold when it opens, not by its on-resistance, which peaks at 3.4 kOhm (1.9 V, ss_hot) and makes a 4 ns pole with the hold. The pedestal bench runs two rows, so that the next row's RST swings the output beside the open switch, and compares the held sample at the end of each conversion window with the output just before the switch opened.
+
+| Pedestal (mV, signed) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Dark, 0.9 V | -0.012 | +0.017 | +0.052 | -0.097 | -0.007 |
+| Bright, 2.5 V | +0.153 | +0.196 | +0.199 | +0.094 | +0.277 |
 
 ## Error budget
 
@@ -89,36 +122,62 @@ The budget below shares the error of one CDS result among the four sources, pixe
 | Source | Kind | Worst figure | From |
 |---|---|---|---|
 | Hold kT/C | random | 26.2 uV rms | noise bench, ff_hot |
-| Op-amp noise, thermal and flicker | random | 144 uV rms | noise bench, ff_hot |
-| Switches and shifters | random | 25.3 uV rms | noise bench, ss_hot |
-| Finite op-amp gain | gain error | 0.18 % of the signal (0.72 mV at a 0.4 V step) | 1/(A beta) with A of 69.1 dB and beta of about 0.195 |
-| Supply ripple at 1 MHz, 20 mV square | deterministic | 56 uV (fundamental after CDS) | psrr bench, 47.2 dB at ff_cold |
+| Op-amp noise, thermal and flicker | random | 131.5 uV rms | noise bench, ff_hot |
+| Reset switch, shifters and other devices | random | 0.6 uV rms | noise bench, ff_hot |
+| Finite op-amp gain | gain error | at most 0.13 % of the signal (0.5 mV at a 0.4 V step) | 1/(A beta) with A of 72.09 dB at 2.52 V and beta of about 0.195 |
+| Supply ripple, 20 mV square | deterministic | 79 uV | psrr bench, sampled error at ff_hot |
 
-The noise terms total 148.5 uV against 200 uV. The measured channel gain lies 0.07 % to 0.12 % above 4, so other terms outweigh the finite gain's 0.18 %. They have not been separated yet. The channel stays within 0.12 % of 4 at every corner with the 20 mV ripple on.
+The noise terms total 134.1 uV against 200 uV. The measured channel gain lies 0.03 % to 0.04 % under 4 at every corner with the 20 mV ripple on, inside the finite gain's bound, and the fit's largest residual is 0.24 mV (ff_cold).
 
 ## Op-amp
 
 The op-amp is a two-stage Miller design on sg13_hv MOS: a PMOS pair with its well on the common source, an NMOS mirror load, an NMOS common-source second stage with a PMOS current-source load, and a PMOS bias diode that takes the 10 uA from ibias. An rppd nulling resistor and a cap_cmim Miller capacitor run from the output to the second stage's gate, so the compensation is referred to ground.
 
-The sizer (`python3 -m sizer`) writes `cells/kc_opamp.spice` by a sequence of geometric programs after P. Mandal and V. Visvanathan, "A new Approach for CMOS Op-Amp Synthesis" (sections 4 and 5). Gain, unity-gain frequency, slew, the second pole of both the amplify and the reset loop, the nulling zero and its pole, the integrated noise after CDS, the input range, the output swing and every saturation margin are posynomial constraints on the widths, lengths, Cc, Rz and the mirror ratios. Signomial headroom terms are condensed to monomials about the last point, and the objective is gate area in um2 plus supply current in uA. After each solve the sizer runs ngspice on the sized op-amp at tt, 3.0 V and 27 C, at output levels of 0.9, 1.7 and 2.5 V, and refits each device's k', (1 + lambda VDS) factor, lambda L, threshold, gm factor, saturation ratio and capacitances, and the flicker constants of the pair and the mirror. The exponents stay at their square-law values, so the refitted constants make the model exact at each point and the sequence stops at a point consistent with ngspice. It stops when the sizes move by less than 1 % and the node voltages by less than 5 mV, and gives up after 20 iterations.
+The sizer (`python3 -m sizer`) writes `cells/kc_opamp.spice` by a sequence of geometric programs after P. Mandal and V. Visvanathan, "A new Approach for CMOS Op-Amp Synthesis" (sections 4 and 5). Each constraint is written once for each of the five corners, with that corner's own constants, and the objective (gate area in um2 plus supply current in uA) stays at tt, so the program is a robust one. Gain, unity-gain frequency with the nulling zero and both poles, slew, the second pole of both the amplify and the reset loop, the nulling zero's lower bound with a cap of 0.5 on beta gm1 Rz above it, the integrated noise after CDS, the input range, the output swing and every saturation margin are posynomial constraints. Gain and the swing margins hold at output levels of 0.88, 1.70 and 2.52 V.
 
-The last iteration predicts 72.0 dB of worst-case gain and 17.0 MHz of unity-gain frequency, against 73.0 dB and 16.5 MHz from ngspice (10 iterations).
+After each solve the sizer runs ngspice at every corner and refits each device's constants, its local exponents (from copies of the device nudged in W, L and VGS), the thermal noise factor and the flicker constants. It checks that the operating points of the AC and noise runs match the op point that fed the refit, and stops on a device below its inversion floor. The trust region halves after a reversed step or a growing prediction error, and an infeasible region gives its least-violation point and grows. A run converges only when its last step lies inside the region, sizes and nodes have stopped moving, and ngspice meets every target at every level and corner. Every width is written as the layout's finger count ng with each finger on a 10 nm grid, and the netlist holds no capacitors, because LVS reads it.
 
-| Device | W / L (um) | Current (uA) | gm (uS) |
-|---|---|---|---|
-| M1, M2 pair | 12.37 / 1.0 | 4.6 | 48.9 |
-| M3, M4 mirror | 1.41 / 2.70 | 4.6 | 21.1 |
-| M5 tail | 1.10 / 0.71 | 9.2 | |
-| M6 second stage | 3.37 / 0.67 | 37.4 | 211 |
-| M7 load | 4.80 / 0.71 | 37.4 | |
-| M8 bias diode | 1.21 / 0.71 | 10.0 | |
-| Cc | 0.46 pF (17.4 um square) | | |
-| Rz | 19.6 kOhm (rppd, 1 um by 75.5 um) | | |
+The last run converges after 7 iterations. Its last iteration predicts, against ngspice:
 
-Currents and gm are from the sizer's last ngspice run at 1.7 V out, tt, 3.0 V, 27 C.
+| Corner | Gain predicted (dB) | Gain ngspice (dB) | Unity-gain predicted (MHz) | Unity-gain ngspice (MHz) |
+|---|---|---|---|---|
+| tt | 78.47 | 78.46 | 25.52 | 25.52 |
+| ss_hot | 72.09 | 72.09 | 19.59 | 19.59 |
+| ss_cold | 75.87 | 75.87 | 31.64 | 31.63 |
+| ff_cold | 79.05 | 79.05 | 31.05 | 31.05 |
+| ff_hot | 72.17 | 72.17 | 20.79 | 20.78 |
+
+| Device | W / L (um) | ng | Current (uA) | gm (uS) |
+|---|---|---|---|---|
+| M1, M2 pair | 25.16 / 1.0 | 4 | 9.8 | 102.7 |
+| M3, M4 mirror | 2.82 / 1.73 | 1 | 9.8 | 54.6 |
+| M5 tail | 4.77 / 0.5 | 1 | 19.6 | |
+| M6 second stage | 6.11 / 0.655 | 1 | 45.5 | 304.9 |
+| M7 load | 11.14 / 0.5 | 2 | 45.5 | |
+| M8 bias diode | 2.40 / 0.5 | 1 | 10.0 | |
+| Cc | 0.747 pF at tt (22.27 um square) | | | |
+| Rz | 12.7 kOhm at tt (rppd, 1 um by 49.03 um) | | | |
+
+Currents and gm are from the sizer's tt run at 1.7 V out. The tightest saturation margin at the top of the swing is M7's 191 mV at 2.52 V, ss_hot.
+
+## Layout of the op-amp core
+
+![Layout of kc_opamp](layout.png)
+
+The core is 48.95 um by 45.41 um (2223 um2). `layout/kc_opamp.py` reads the sizes from `cells/kc_opamp.spice` and places the kit's PCells, so a resized op-amp is drawn again without editing the script, and `make` writes build/layout/kc_opamp.gds. From the bottom up, the NMOS row holds the mirror M3 and M4 side by side between dummies, and M6. The PMOS pair is a common-centroid ABBA quad between dummies, in its own n-well tied to the tail. The PMOS bias row holds M8, M5 and M7 in one orientation. Cc and the folded rppd Rz sit beside the second stage. Substrate ties ring the NMOS, and an n-well tie rings each PMOS group. The out trunk runs on the side away from the inn strap, because every fF from out to inn adds to Cf.
+
+| Check (signoff/kc_opamp.toml) | Result |
+|---|---|
+| KLayout DRC, the kit's deck | 0 errors (density and antenna rules not run) |
+| LVS, Magic and netgen | match |
+| Extracted wiring capacitance | 62.1 fF |
+| Extracted inn-to-out capacitance | 0 fF (limit 1 fF) |
+| Open-loop DC gain, extracted | 72.09 dB worst (ss_hot), at least 66 at every corner |
+| LU.b and the wide-line spacing rules, the project's own script | 0 violations of each |
+
+The picture is generated by `make layout-png` (doc/layout_png.py).
 
 ## Power-up and limits
 
 - VDDD must be up before VDDA passes 3.3 V. The level shifters protect their oxide with cascodes gated by VDDD, and with VDDD at 0 V those devices see all of VDDA.
-- The benches power up both supplies together over 1 us. In the channel bench the largest gate-oxide voltage over the whole run, power-up included, is 3.04 V at ff_cold, on the sample switch's PMOS. A hold capacitor held at 0 V while VDDA is at 3.6 V would put the full 3.6 V across that PMOS, so the ADC should not clamp its hold to ground with VDDA above 3.3 V.
-- Each block's shortest bench has not yet been run at the crossings of the ranges (slow and cold against bcs passives, fast and hot at 3.0 V against wcs passives). This stands in signoff/pending.
+- The benches power up both supplies together over 1 us. In the channel bench the largest gate-oxide voltage over the whole run, power-up included, is 3.08 V at ff_cold, on the sample switch's PMOS. A hold capacitor held at 0 V while VDDA is at 3.6 V would put the full 3.6 V across that PMOS, so the ADC should not clamp its hold to ground with VDDA above 3.3 V.
