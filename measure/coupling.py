@@ -4,9 +4,8 @@ import argparse
 import os
 import re
 import sys
-from pathlib import Path
 
-from measure.data import MeasureError, progress
+from measure.data import MeasureError, logical_lines, progress
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?(f|farad)?")
@@ -17,30 +16,6 @@ def parse_farads(token):
     if not match or match.group(2) == "mil":
         raise MeasureError(f"'{token}' is not a capacitance")
     return float(match.group(1)) * SCALE.get(match.group(2) or "", 1.0)
-
-
-def logical_lines(path):
-    try:
-        raw = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({getattr(error, 'strerror', None) or error})") from None
-
-    # Join continuations and drop comments
-    lines = []
-    for number, line in enumerate(raw, start=1):
-        for mark in (";", " $ ", "//"):
-            if mark in line:
-                line = line[: line.index(mark)]
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise MeasureError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-        else:
-            lines.append((number, stripped))
-    return lines
 
 
 def read_cell(path, cell):

@@ -104,32 +104,62 @@ def read_dat(path, scale=None):
     return Table(path, names, values)
 
 
-def read_scalars(path, names):
+def read_entries(path):
+    """Every 'name = value' line of a file, in order, as (line number, name, value)."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
 
-    values = {}
+    entries = []
     for number, line in enumerate(lines, start=1):
         if not line.strip():
             continue
         match = SCALAR_LINE.match(line)
         if not match:
             raise MeasureError(f"{path}: line {number} is not 'name = value'")
+        name = match.group(1).lower()
         try:
             value = float(match.group(2))
         except ValueError:
-            raise MeasureError(f"{path}: {match.group(1)} is not a number") from None
+            raise MeasureError(f"{path}: {name} is not a number (line {number})") from None
         if not math.isfinite(value):
-            raise MeasureError(f"{path}: {match.group(1)} is not finite")
-        values[match.group(1).lower()] = value
+            raise MeasureError(f"{path}: {name} is not finite (line {number})")
+        entries.append((number, name, value))
+    return entries
 
+
+def read_scalars(path, names):
+    values = {name: value for _, name, value in read_entries(path)}
     missing = [name for name in names if name not in values]
     if missing:
-        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+        raise MeasureError(f"{Path(path)}: no value for {', '.join(missing)}")
     return values
+
+
+def logical_lines(path):
+    """Lines of a SPICE netlist with continuations joined and comments dropped, as (line number, text)."""
+    try:
+        raw = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({getattr(error, 'strerror', None) or error})") from None
+
+    lines = []
+    for number, line in enumerate(raw, start=1):
+        for mark in (";", " $ ", "//"):
+            if mark in line:
+                line = line[: line.index(mark)]
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{path}:{number}: continuation line with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
+        else:
+            lines.append((number, stripped))
+    return lines
 
 
 def progress(message):

@@ -1,39 +1,14 @@
 # Worst open-loop gain over the output levels
 
-import math
 
-from measure.data import MeasureError, SCALAR_LINE, progress, run
+from measure.data import MeasureError, progress, read_entries, run
 
 FIELDS = ("level", "held", "gain")
 HOLD_TOLERANCE = 0.01
 
 
-def read_lines(path):
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-
-    entries = []
-    for number, line in enumerate(lines, start=1):
-        if not line.strip():
-            continue
-        match = SCALAR_LINE.match(line)
-        if not match:
-            raise MeasureError(f"{path}: line {number} is not 'name = value'")
-        name = match.group(1).lower()
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"{path}: {name} on line {number} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: {name} on line {number} is not finite")
-        entries.append((number, name, value))
-    return entries
-
-
 def read_levels(path):
-    entries = read_lines(path)
+    entries = read_entries(path)
 
     # Take the closing count, which the deck writes after its last level
     if not entries or entries[-1][1] != "levels":

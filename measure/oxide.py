@@ -6,7 +6,7 @@ import shlex
 import sys
 from pathlib import Path
 
-from measure.data import MeasureError, progress
+from measure.data import MeasureError, logical_lines, progress
 
 KIT_MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 KIT_DEVICES = {
@@ -47,30 +47,6 @@ def split_tokens(text):
     if current:
         tokens.append(current)
     return tokens
-
-
-def logical_lines(path):
-    try:
-        raw = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-
-    # Join continuations and drop comments
-    lines = []
-    for number, line in enumerate(raw, start=1):
-        for mark in (";", " $ ", "//"):
-            if mark in line:
-                line = line[: line.index(mark)]
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise MeasureError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + stripped[1:])
-        else:
-            lines.append((number, stripped))
-    return lines
 
 
 def node_tokens(tokens):

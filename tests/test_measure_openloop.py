@@ -48,7 +48,7 @@ def test_level_not_held(tmp_path):
 
 
 def test_garbled_gain(tmp_path):
-    assert_fails(run_case(tmp_path, "garbled"), "gain on line 3 is not a number")
+    assert_fails(run_case(tmp_path, "garbled"), "openloop.txt: gain is not a number (line 3)")
 
 
 @pytest.mark.parametrize(
