@@ -33,14 +33,13 @@ save v(vdda) v(hold)
 tran 0.5n 15u uic
 wrdata psrr.dat v(vdda) v(hold)
 
-* samples of CDS are 46 cycles of 50 ns apart; the output is referred to the pixel by the
-* nominal gain of 4, since this run holds no pixel step to measure it by
+* samples of CDS are 46 cycles of 50 ns apart; the component is referred to the pixel by the
+* CDS gain of the quiet rows below
 let t_start = 7u
 let t_stop = 15u
 let f_ripple = 1/period
 let spacing = 46*50n
-let gain = 4
-print t_start t_stop f_ripple spacing gain > psrr.txt
+print t_start t_stop f_ripple spacing > psrr.txt
 
 * Sample the ripple through real rows of 5.125 us, so that it walks 125 ns a row through
 * eight phases from row 0 on. A row is 102.5 cycles here; the extra 125 ns lengthen the

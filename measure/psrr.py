@@ -23,12 +23,12 @@ def component(time, value, frequency, start, stop):
     return 2.0 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
-def held_component(folder):
+def held_component(folder, gain):
     settings_path = folder / "psrr.txt"
-    settings = read_scalars(settings_path, ["t_start", "t_stop", "f_ripple", "spacing", "gain"])
+    settings = read_scalars(settings_path, ["t_start", "t_stop", "f_ripple", "spacing"])
     start, stop, frequency = settings["t_start"], settings["t_stop"], settings["f_ripple"]
-    if frequency <= 0 or settings["gain"] <= 0:
-        raise MeasureError(f"{settings_path}: f_ripple and gain must be positive")
+    if frequency <= 0:
+        raise MeasureError(f"{settings_path}: f_ripple must be positive")
     periods = (stop - start) * frequency
     if periods < 1 - PERIOD_TOLERANCE or abs(periods - round(periods)) > PERIOD_TOLERANCE:
         raise MeasureError(f"{settings_path}: t_start to t_stop holds {periods:.4f} ripple periods, not a whole number")
@@ -45,7 +45,7 @@ def held_component(folder):
 
     # Refer the output through CDS to the pixel
     factor = 2.0 * abs(math.sin(math.pi * frequency * settings["spacing"]))
-    output = held * factor / settings["gain"]
+    output = held * factor / gain
     progress(f"hold ripple {held * 1e3:.4g} mV, CDS factor {factor:.4f}")
     if output == 0:
         raise MeasureError(f"{table.path}: no output ripple at {frequency:.4g} Hz after CDS, rejection cannot be measured")
@@ -97,11 +97,11 @@ def sampled_errors(folder):
 
 
 def measure(folder, arguments=None):
-    supply, output = held_component(folder)
+    amplitude, gain, errors, phases = sampled_errors(folder)
+    supply, output = held_component(folder, gain)
     component_db = 20.0 * math.log10(supply / output)
 
     # Take the worst rippled row of either level against the square's amplitude
-    amplitude, gain, errors, phases = sampled_errors(folder)
     figures_by_level = {}
     for level in LEVELS:
         worst = float(np.max(np.abs(errors[level])))

@@ -54,16 +54,16 @@ def write_rows(folder, dark=None, bright=None, gain=GAIN, row_length=ROW_LENGTH,
     (folder / "psrr_rows.txt").write_text("\n".join(lines) + "\n")
 
 
-def write_case(folder, amplitude, spacing, t_start=2e-6, t_stop=12e-6, phase=0.7):
+def write_case(folder, amplitude, spacing, t_start=2e-6, t_stop=12e-6, phase=0.7, gain=GAIN):
     time = uneven_time(14e-6, 2e-9)
     vdda = 3.3 + square(time)
     angle = 2 * np.pi * RIPPLE * time + phase
     hold = 1.65 + amplitude * np.sin(angle) + 0.3 * amplitude * np.sin(2 * angle) + 0.2 * amplitude * np.cos(3 * angle)
     np.savetxt(folder / "psrr.dat", np.column_stack([time, vdda, hold]), header="time v(vdda) v(hold)", comments="", fmt="%.12e")
     (folder / "psrr.txt").write_text(
-        f"t_start = {t_start:e}\nt_stop = {t_stop:e}\nf_ripple = {RIPPLE:e}\nspacing = {spacing:e}\ngain = {GAIN:e}\n"
+        f"t_start = {t_start:e}\nt_stop = {t_stop:e}\nf_ripple = {RIPPLE:e}\nspacing = {spacing:e}\n"
     )
-    write_rows(folder)
+    write_rows(folder, gain=gain)
 
 
 # Known answers
@@ -95,6 +95,15 @@ def test_spacing_of_one_period(tmp_path):
     assert math.isfinite(result["psrr_component_db"])
     assert result["psrr_component_db"] > 200
     assert result["psrr_db"] == pytest.approx(result["psrr_sampled_db"], abs=1e-9)
+
+
+def test_component_takes_the_quiet_rows_gain(tmp_path):
+    # A nominal gain of 4 in place of the measured 4.02 would read 0.5 % high
+    amplitude = 2e-3
+    write_case(tmp_path, amplitude, 0.25 / RIPPLE, gain=4.02)
+    result = figures(run_module(tmp_path))
+    assert result["cds_gain"] == pytest.approx(4.02, rel=1e-9)
+    assert result["output_uv"] == pytest.approx(amplitude * math.sqrt(2) / 4.02 * 1e6, rel=1e-3)
 
 
 def test_window_offset(tmp_path):
@@ -203,7 +212,7 @@ def test_no_output_ripple(tmp_path):
 
 @pytest.mark.parametrize(
     "name, value, fragment",
-    [("gain", "0", "must be positive"), ("spacing", "inf", "spacing is not finite"), ("f_ripple", None, "no value for f_ripple")],
+    [("f_ripple", "0", "f_ripple must be positive"), ("spacing", "inf", "spacing is not finite"), ("f_ripple", None, "no value for f_ripple")],
 )
 def test_bad_settings(tmp_path, name, value, fragment):
     write_case(tmp_path, 1e-3, 0.25 / RIPPLE)
@@ -212,7 +221,7 @@ def test_bad_settings(tmp_path, name, value, fragment):
     if value is not None:
         lines.append(f"{name} = {value}")
     path.write_text("\n".join(lines) + "\n")
-    assert_fails(run_module(tmp_path), f"psrr.txt: {fragment}" if value != "0" else fragment)
+    assert_fails(run_module(tmp_path), f"psrr.txt: {fragment}")
 
 
 def test_missing_supply_column(tmp_path):
