@@ -418,6 +418,31 @@ class _Compiled:
         names = self.inequality_names + self.equality_names
         return names, np.concatenate([inequality, np.abs(equality)]), np.concatenate([inequality, equality])
 
+    def slack_rows(self, keep=None):
+        """Rows t - g(y) >= 0 over (y, t), and their Jacobian, for the inequalities that keep selects."""
+        keep = np.ones(len(self.inequality_names), dtype=bool) if keep is None else keep
+
+        def rows(v):
+            inequality, _ = self.inequalities.evaluate(v[:-1])
+            equality = self.equality_matrix @ v[:-1] + self.equality_offsets
+            return v[-1] - np.concatenate([inequality[keep], equality, -equality])
+
+        def rows_jacobian(v):
+            _, jacobian = self.inequalities.evaluate(v[:-1])
+            matrix = np.vstack([-jacobian[keep], -self.equality_matrix, self.equality_matrix])
+            return np.hstack([matrix, np.ones((matrix.shape[0], 1))])
+
+        return rows, rows_jacobian
+
+    def clamp(self, y):
+        y = np.array(y, dtype=float)
+        for position, (lower, upper) in enumerate(self.log_bounds):
+            if lower is not None:
+                y[position] = max(y[position], lower)
+            if upper is not None:
+                y[position] = min(y[position], upper)
+        return y
+
     def worst(self, y):
         names, violations, _ = self.violations(y)
         if not names:
@@ -524,15 +549,7 @@ def _phase_one(compiled, y0):
     unit = np.zeros(size + 1)
     unit[-1] = 1.0
 
-    def rows(v):
-        inequality, _ = compiled.inequalities.evaluate(v[:-1])
-        equality = compiled.equality_matrix @ v[:-1] + compiled.equality_offsets
-        return v[-1] - np.concatenate([inequality, equality, -equality])
-
-    def rows_jacobian(v):
-        _, jacobian = compiled.inequalities.evaluate(v[:-1])
-        matrix = np.vstack([-jacobian, -compiled.equality_matrix, compiled.equality_matrix])
-        return np.hstack([matrix, np.ones((matrix.shape[0], 1))])
+    rows, rows_jacobian = compiled.slack_rows()
 
     # Floor the slack at -1, because a deeper margin does not help the second phase
     _, violations, _ = compiled.violations(y0)
@@ -667,26 +684,11 @@ def least_violation(program, start=None):
     if not isinstance(program, Program):
         raise TypeError(f"least_violation needs a Program, not {type(program).__name__}")
     compiled = _Compiled(program)
-    y0 = _start_point(program, start)
-    for position, (lower, upper) in enumerate(compiled.log_bounds):
-        if lower is not None:
-            y0[position] = max(y0[position], lower)
-        if upper is not None:
-            y0[position] = min(y0[position], upper)
+    y0 = compiled.clamp(_start_point(program, start))
     keep = ~compiled.bound_rows
-    size = y0.size
-    unit = np.zeros(size + 1)
+    unit = np.zeros(y0.size + 1)
     unit[-1] = 1.0
-
-    def rows(v):
-        inequality, _ = compiled.inequalities.evaluate(v[:-1])
-        equality = compiled.equality_matrix @ v[:-1] + compiled.equality_offsets
-        return v[-1] - np.concatenate([inequality[keep], equality, -equality])
-
-    def rows_jacobian(v):
-        _, jacobian = compiled.inequalities.evaluate(v[:-1])
-        matrix = np.vstack([-jacobian[keep], -compiled.equality_matrix, compiled.equality_matrix])
-        return np.hstack([matrix, np.ones((matrix.shape[0], 1))])
+    rows, rows_jacobian = compiled.slack_rows(keep)
 
     inequality, _ = compiled.inequalities.evaluate(y0)
     v0 = np.append(y0, max(float(np.max(inequality[keep], initial=0.0)), 0.0) + 1.0)
@@ -698,12 +700,7 @@ def least_violation(program, start=None):
     v = np.asarray(result.x, dtype=float)
     if not _usable(v) or result.status not in (0, LINE_SEARCH_STOP):
         raise SolverFailure(f"the least-violation search stopped ({result.message})")
-    y = v[:-1]
-    for position, (lower, upper) in enumerate(compiled.log_bounds):
-        if lower is not None:
-            y[position] = max(y[position], lower)
-        if upper is not None:
-            y[position] = min(y[position], upper)
+    y = compiled.clamp(v[:-1])
     names, violations, _ = compiled.violations(y)
     inside = [index for index, bound in enumerate(compiled.bound_rows) if not bound]
     inside += list(range(len(compiled.inequality_names), len(names)))

@@ -381,6 +381,11 @@ def region(values):
             "inversion" if inverted else "below the inversion floor")
 
 
+def region_changes(name, mine, theirs):
+    return [f"{name} in {after} against {before}"
+            for before, after in zip(region(mine), region(theirs)) if before != after]
+
+
 def check_analyses(point, levels, where=""):
     """The AC and noise runs solve their own operating points; each must be the op point."""
     if point.ac_plot != AC_PLOT:
@@ -394,9 +399,7 @@ def check_analyses(point, levels, where=""):
                 differences.append(f"{node} at {theirs:.3f} V against {mine:.3f} V")
         for device in MOS:
             mine, theirs = point.devices[(level, device.name)], point.ac_devices[(level, device.name)]
-            for before, after in zip(region(mine), region(theirs)):
-                if before != after:
-                    differences.append(f"{device.name} in {after} against {before}")
+            differences += region_changes(device.name, mine, theirs)
         if differences:
             raise OperatingPointError(
                 f"{where}the AC run at {level} V solved a different operating point from the op "
@@ -409,9 +412,7 @@ def check_analyses(point, levels, where=""):
         if abs(mine["vds"] - theirs["vds"]) > OP_TOLERANCE or abs(mine["vgs"] - theirs["vgs"]) > OP_TOLERANCE:
             differences.append(f"{device.name} at vds {theirs['vds']:.3f} V, vgs {theirs['vgs']:.3f} V "
                                f"against {mine['vds']:.3f} V, {mine['vgs']:.3f} V")
-        for before, after in zip(region(mine), region(theirs)):
-            if before != after:
-                differences.append(f"{device.name} in {after} against {before}")
+        differences += region_changes(device.name, mine, theirs)
     if differences:
         raise OperatingPointError(
             f"{where}the noise run at {level} V solved a different operating point from the op "
