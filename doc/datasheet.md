@@ -78,7 +78,7 @@ Each block's shortest bench has been run once, outside CI, at the two crossings 
 
 ## Supply rejection
 
-The psrr row reports the worse of two figures, both referred to the pixel. The first is the 1 MHz component of the held output in a record with SHS held closed through a 20 mV square ripple, multiplied by 2 sin(pi f T) for the 2.3 us between the two samples and divided by the gain. The second is the sampled error. Eight consecutive rows of 5.125 us run at each of the dark (no step) and the bright (0.4 V step) level, so the 1 MHz ripple walks through eight phases of the row. A row's error is its CDS result (reset sample minus signal sample, each read 10 ns before its conversion window ends) minus that of a quiet row at the same level, divided by the quiet rows' CDS gain. The sampled figure is the square's amplitude, 10 mV, over the largest such error.
+The psrr row reports the worse of two figures, both referred to the pixel. The first is the 1 MHz component of the held output in a record with SHS held closed through a 20 mV square ripple, multiplied by 2 sin(pi f T) for the 2.3 us between the two samples and divided by the CDS gain that the quiet rows of the same run measure. The second is the sampled error. Eight consecutive rows of 5.125 us run at each of the dark (no step) and the bright (0.4 V step) level, so the 1 MHz ripple walks through eight phases of the row. A row's error is its CDS result (reset sample minus signal sample, each read 10 ns before its conversion window ends) minus that of a quiet row at the same level, divided by the quiet rows' CDS gain. The sampled figure is the square's amplitude, 10 mV, over the largest such error.
 
 | Figure (dB) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
