@@ -1,6 +1,8 @@
 # Datasheet plots
 
+import csv
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -84,10 +86,71 @@ def transfer(runs, out):
     figure.savefig(out / "channel_transfer.png", dpi=110)
 
 
+# Binding rows of the specification, with what the chart calls them
+BINDING = (
+    ("settling", "settling (us)"),
+    ("dc_gain", "open-loop gain (dB)"),
+    ("phase_margin", "phase margin, CDS (deg)"),
+    ("reset_phase_margin", "phase margin, reset (deg)"),
+    ("psrr", "supply rejection (dB)"),
+    ("noise", "noise after CDS (uV)"),
+    ("channel_gain", "channel CDS gain"),
+    ("model_agreement", "model against channel (mV)"),
+    ("offset", "offset sigma (mV)"),
+    ("power", "power at tt (mW)"),
+)
+
+
+def read_limits(path):
+    rows = {}
+    for spec in tomllib.loads(Path(path).read_text())["spec"]:
+        rows[spec["name"]] = (spec.get("min"), spec.get("max"))
+    return rows
+
+
+def read_values(path):
+    values = {}
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split(",")[0].strip()
+            values.setdefault(record["row"], []).append((corner, float(record["value"])))
+    return values
+
+
+def corners(runs, out, limits_path="signoff/kohl_column.limits.toml"):
+    limits = read_limits(limits_path)
+    values = read_values(runs / "values.csv")
+    figure, axes = plt.subplots(2, 5, figsize=(11, 4.6))
+    for axis, (row, title) in zip(axes.flat, BINDING):
+        if row not in limits:
+            raise SystemExit(f"plots: row {row} is not in {limits_path}")
+        if row not in values:
+            raise SystemExit(f"plots: row {row} has no figure in {runs / 'values.csv'}")
+        low, high = limits[row]
+        points = values[row]
+        positions = [CORNERS.index(corner) for corner, _ in points]
+        figures = [value for _, value in points]
+        axis.plot(positions, figures, "o", markersize=4, color="tab:blue")
+        for limit in (low, high):
+            if limit is not None:
+                axis.axhline(limit, color="tab:red", linewidth=1, linestyle="--")
+        span = [value for value in figures + [low, high] if value is not None]
+        margin = 0.15 * (max(span) - min(span) or abs(max(span)) or 1)
+        axis.set_ylim(min(span) - margin, max(span) + margin)
+        axis.set_xlim(-0.5, len(CORNERS) - 0.5)
+        axis.set_xticks(range(len(CORNERS)))
+        axis.set_xticklabels(CORNERS, rotation=60, fontsize=7)
+        axis.tick_params(axis="y", labelsize=7)
+        axis.set_title(title, fontsize=8)
+    figure.suptitle(f"Binding rows at each corner, limit dashed ({NOTE})", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "corners.png", dpi=100)
+
+
 def main(arguments):
     runs = Path(arguments[0] if arguments else "build/signoff/kohl_column/spec")
     out = Path(arguments[1] if len(arguments) > 1 else "doc")
-    for plot in (settling, loop, transfer):
+    for plot in (settling, loop, transfer, corners):
         print(f"plots: {plot.__name__}", file=sys.stderr)
         plot(runs, out)
     return 0
