@@ -137,7 +137,19 @@ The sizer (`python3 -m sizer`) writes `cells/kc_opamp.spice` by a sequence of ge
 
 After each solve the sizer runs ngspice at every corner and refits each device's constants, its local exponents (from copies of the device nudged in W, L and VGS), the thermal noise factor and the flicker constants. It checks that the operating points of the AC and noise runs match the op point that fed the refit, and stops on a device below its inversion floor. The trust region halves after a reversed step or a growing prediction error, and an infeasible region gives its least-violation point and grows. A run converges only when its last step lies inside the region, sizes and nodes have stopped moving, and ngspice meets every target at every level and corner. Every width is written as the layout's finger count ng with each finger on a 10 nm grid, and the netlist holds no capacitors, because LVS reads it.
 
-The last run converges after 7 iterations. Its last iteration predicts, against ngspice:
+A run from the default start converges after 7 iterations. `make sizer-record` reruns it, checks that it writes exactly the committed netlist, and keeps its whole output in doc/sizer_run.txt, from which this table is taken. The trust region is a factor on each size, the move is the largest relative change of a size, and the prediction error is the largest difference between the program's gain or unity-gain frequency and ngspice's, over the five corners.
+
+| Iteration | Trust region | Largest size move (%) | Largest node move (mV) | Prediction error (%) | ngspice checks missed | Gain at tt, predicted / ngspice (dB) |
+|---|---|---|---|---|---|---|
+| 1 | 1.60 | 60.0, on the region's edge | 213.6 | 41.36 | 2 | 78.35 / 76.34 |
+| 2 | 2.02 | 102.4, on the region's edge | 185.5 | 26.90 | 0 | 77.86 / 77.58 |
+| 3 | 2.56 | 55.3 | 56.5 | 1.22 | 0 | 77.99 / 77.96 |
+| 4 | 2.56 | 13.6 | 16.7 | 0.56 | 0 | 78.28 / 78.25 |
+| 5 | 2.56 | 3.5 | 5.5 | 0.13 | 0 | 78.39 / 78.38 |
+| 6 | 2.56 | 1.6 | 2.4 | 0.07 | 0 | 78.44 / 78.44 |
+| 7 | 2.56 | 0.7 | 0.8 | 0.02 | 0 | 78.47 / 78.46 |
+
+The last iteration predicts, against ngspice:
 
 | Corner | Gain predicted (dB) | Gain ngspice (dB) | Unity-gain predicted (MHz) | Unity-gain ngspice (MHz) |
 |---|---|---|---|---|
