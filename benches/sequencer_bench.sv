@@ -1,0 +1,638 @@
+// Sequencer bench around the channel model
+
+`timescale 1ns / 1ps
+
+module sequencer_bench;
+
+  // Row table
+  localparam realtime CLOCK_PERIOD          = 50.0;
+  localparam int      ROW_CYCLES            = 100;
+  localparam int      RESET_CYCLES          = 10;
+  localparam int      GAP_CYCLES            = 1;
+  localparam int      SHR_CYCLES            = 32;
+  localparam int      RESET_CONVERT_CYCLES  = 12;
+  localparam int      SHS_CYCLES            = 34;
+  localparam int      SIGNAL_CONVERT_CYCLES = 11;
+
+  // Pixel column and sample reads
+  localparam int      STEP_CYCLE        = 57;
+  localparam int      RESET_READ_CYCLE  = 55;
+  localparam int      SIGNAL_READ_CYCLE = ROW_CYCLES + 11;
+  localparam realtime READ_LEAD         = 10.0;
+  localparam real     PIXEL_RESET_V     = 2.2;
+  localparam real     MODEL_STEP_NS     = 1.0;
+
+  // CDS tolerance
+  localparam real CDS_GAIN = 4.0;
+
+  // Allow 0.5 mV for the settling left when a sample is taken. SHS closes 1.6 us after the
+  // pixel step, and the settle row already holds a 1.6 V step to 1 mV within 1.5 us.
+  localparam real SETTLING_ALLOWANCE_V = 0.5e-3;
+
+  // Run limits
+  localparam int      MAX_ROWS       = 32;
+  localparam int      MAX_CYCLES     = 3000;
+  localparam realtime EDGE_TOLERANCE = 0.001;
+
+  typedef enum int {
+    KNOWN, RESET_LOW, BUSY, STROBE, OVERLAP, EDGE, WINDOW, CDS, KINDS
+  } check_kind;
+
+  typedef enum int {
+    PHASE_IDLE, PHASE_RST, PHASE_GAP, PHASE_SHR, PHASE_CONVERT_RESET, PHASE_SHS,
+    PHASE_CONVERT_SIGNAL, PHASE_INVALID
+  } phase_kind;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'bx;
+  logic start = 1'bx;
+  logic rst, shr, shs, smp, busy;
+  real  col = 0.0;
+  real  vdda = 0.0;
+  real  out, hold;
+
+  kc_sequencer sequencer (.clk, .rst_n, .start, .rst, .shr, .shs, .smp, .busy);
+
+  kc_channel_model #(.STEP_NS(MODEL_STEP_NS)) channel (.rst, .smp, .col, .vdda, .out, .hold);
+
+  always #(CLOCK_PERIOD / 2) clk = ~clk;
+
+  // Model parameters that set the CDS tolerance
+  real reset_level_v, ideal_gain;
+  real level_low_v, level_high_v;
+  real loop_gain_low, loop_gain_mid, loop_gain_high;
+  real level_dark_v, level_bright_v;
+  real pedestal_dark_v, pedestal_bright_v;
+  real vdda_quiet_v;
+
+  // Counts
+  int failures = 0;
+  int checks [KINDS];
+  int planned_rows = 0;
+  int planned_resets = 0;
+  int rows_seen = 0;
+  int cds_results = 0;
+
+  // Expected row state, from start and rst_n alone
+  int   bench_cycle = -1;
+  logic expected_busy = 1'b0;
+  int   expected_cycle = 0;
+  int   row = -1;
+  int   rows_started = 0;
+  real  planned_steps [$];
+  real  row_step [0:MAX_ROWS-1];
+  bit   row_aborted [0:MAX_ROWS-1];
+
+  // Observed state
+  bit        armed = 1'b0;
+  logic [4:0] previous = '0;
+  phase_kind phase = PHASE_IDLE;
+  int        phase_cycles = 0;
+  int        phase_began = 0;
+  bit        in_row = 1'b0;
+  int        row_cycles = 0;
+  int        row_began = 0;
+  realtime   last_rise = -1.0e9;
+  realtime   reset_asserted = -1.0e9;
+  realtime   rst_rise = -1.0e9, rst_fall = -1.0e9;
+  realtime   smp_rise = -1.0e9, smp_fall = -1.0e9;
+
+  function automatic real magnitude(input real x);
+    return (x < 0.0) ? -x : x;
+  endfunction
+
+  function automatic string kind_name(input check_kind kind);
+    case (kind)
+      KNOWN:     return "known outputs";
+      RESET_LOW: return "outputs low in reset";
+      BUSY:      return "busy and idle";
+      STROBE:    return "shr and shs inside smp";
+      OVERLAP:   return "rst and smp non-overlap";
+      EDGE:      return "edges on the clock";
+      WINDOW:    return "window lengths and order";
+      default:   return "CDS results";
+    endcase
+  endfunction
+
+  function automatic string phase_name(input phase_kind kind);
+    case (kind)
+      PHASE_IDLE:           return "idle";
+      PHASE_RST:            return "rst";
+      PHASE_GAP:            return "gap";
+      PHASE_SHR:            return "SHR";
+      PHASE_CONVERT_RESET:  return "reset conversion";
+      PHASE_SHS:            return "SHS";
+      PHASE_CONVERT_SIGNAL: return "signal conversion";
+      default:              return "no phase";
+    endcase
+  endfunction
+
+  // Report a failure at the current cycle
+  task automatic fail(input string message);
+    failures++;
+    if (bench_cycle < 0)
+      $display("FAIL before the first clock edge: %s", message);
+    else if (expected_busy)
+      $display("FAIL cycle %0d (row %0d, cycle %0d): %s", bench_cycle, row, expected_cycle, message);
+    else
+      $display("FAIL cycle %0d (idle): %s", bench_cycle, message);
+  endtask
+
+  task automatic count(input check_kind kind);
+    checks[kind]++;
+  endtask
+
+  // Read the parameter file named by +model_params
+  // Leave the names that the tolerance does not use to the model, which rejects unknown ones.
+  task automatic read_parameters();
+    string path, line;
+    logic [8*32-1:0] name;
+    real value;
+    int file, fields;
+    bit [11:0] seen;
+
+    if (!$value$plusargs("model_params=%s", path))
+      $fatal(1, "sequencer_bench: no +model_params=PATH given");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "sequencer_bench: cannot open %s", path);
+    seen = '0;
+    while ($fgets(line, file) != 0) begin
+      if (line.len() < 2 || line[0] == "#" || line[0] == "\n")
+        continue;
+      fields = $sscanf(line, "%s = %f", name, value);
+      if (fields != 2)
+        $fatal(1, "sequencer_bench: %s: unreadable line: %s", path, line);
+      case (name)
+        "reset_level_v":     begin reset_level_v = value;     mark(seen, 0, path, name);  end
+        "ideal_gain":        begin ideal_gain = value;        mark(seen, 1, path, name);  end
+        "level_low_v":       begin level_low_v = value;       mark(seen, 2, path, name);  end
+        "level_high_v":      begin level_high_v = value;      mark(seen, 3, path, name);  end
+        "loop_gain_low":     begin loop_gain_low = value;     mark(seen, 4, path, name);  end
+        "loop_gain_mid":     begin loop_gain_mid = value;     mark(seen, 5, path, name);  end
+        "loop_gain_high":    begin loop_gain_high = value;    mark(seen, 6, path, name);  end
+        "level_dark_v":      begin level_dark_v = value;      mark(seen, 7, path, name);  end
+        "level_bright_v":    begin level_bright_v = value;    mark(seen, 8, path, name);  end
+        "pedestal_dark_v":   begin pedestal_dark_v = value;   mark(seen, 9, path, name);  end
+        "pedestal_bright_v": begin pedestal_bright_v = value; mark(seen, 10, path, name); end
+        "vdda_quiet_v":      begin vdda_quiet_v = value;      mark(seen, 11, path, name); end
+        default: ;
+      endcase
+    end
+    $fclose(file);
+    if (seen != '1)
+      $fatal(1, "sequencer_bench: %s: parameters missing (found mask %b)", path, seen);
+    if (loop_gain_low <= 0.0 || loop_gain_mid <= 0.0 || loop_gain_high <= 0.0 ||
+        !(level_low_v < level_high_v) || !(level_dark_v < level_bright_v))
+      $fatal(1, "sequencer_bench: %s: a loop gain or level order is not physical", path);
+    $display("sequencer_bench: tolerance parameters from %s", path);
+  endtask
+
+  task automatic mark(inout bit [11:0] seen, input int index, input string path,
+                      input logic [8*32-1:0] name);
+    if (seen[index])
+      $fatal(1, "sequencer_bench: %s: parameter %0s is repeated", path, name);
+    seen[index] = 1'b1;
+  endtask
+
+  // CDS allowance
+  // The model interpolates its loop gain between the three characterised levels, so inside them
+  // the closed-loop gain lies between the values at the smallest and the largest loop gain.
+  function automatic real closed_loop_gain(input real loop_gain);
+    return ideal_gain / (1.0 + 1.0 / loop_gain);
+  endfunction
+
+  function automatic real gain_allowance(input real step);
+    real smallest, largest, low_error, high_error;
+    smallest = loop_gain_low;
+    largest = loop_gain_low;
+    if (loop_gain_mid < smallest) smallest = loop_gain_mid;
+    if (loop_gain_high < smallest) smallest = loop_gain_high;
+    if (loop_gain_mid > largest) largest = loop_gain_mid;
+    if (loop_gain_high > largest) largest = loop_gain_high;
+    low_error = magnitude(CDS_GAIN - closed_loop_gain(smallest));
+    high_error = magnitude(CDS_GAIN - closed_loop_gain(largest));
+    return step * ((low_error > high_error) ? low_error : high_error);
+  endfunction
+
+  function automatic real pedestal_allowance(input real step);
+    real span;
+    span = CDS_GAIN * step / (level_bright_v - level_dark_v);
+    return magnitude(pedestal_bright_v - pedestal_dark_v) * ((span > 1.0) ? span : 1.0);
+  endfunction
+
+  function automatic real cds_allowance(input real step);
+    return gain_allowance(step) + pedestal_allowance(step) + SETTLING_ALLOWANCE_V;
+  endfunction
+
+  // Compare one row's CDS result with the pixel step
+  task automatic check_cds(input int index, input real reset_sample, input real signal_sample);
+    real step, result, expected, allowance, level;
+    step = row_step[index];
+    result = signal_sample - reset_sample;
+    expected = CDS_GAIN * step;
+    allowance = cds_allowance(step);
+    level = reset_level_v + expected;
+    cds_results++;
+
+    count(CDS);
+    if (level < level_low_v || level > level_high_v)
+      fail($sformatf("row %0d: a %.3f V step takes the output to %.4f V, outside the characterised %.3f to %.3f V",
+                     index, step, level, level_low_v, level_high_v));
+
+    count(CDS);
+    if (magnitude(result - expected) > allowance)
+      fail($sformatf("row %0d: CDS %.6f V (reset %.6f V, signal %.6f V), expected %.6f V within %.3f mV",
+                     index, result, reset_sample, signal_sample, expected, allowance * 1.0e3));
+    else
+      $display("sequencer_bench: row %0d, step %.3f V, CDS %.6f V, %.3f mV off, within %.3f mV",
+               index, step, result, (result - expected) * 1.0e3, allowance * 1.0e3);
+  endtask
+
+  // Read a row's two held samples at the end of their conversion windows
+  task automatic follow_row(input int index);
+    real reset_sample, signal_sample;
+    #(RESET_READ_CYCLE * CLOCK_PERIOD - READ_LEAD);
+    if (row_aborted[index])
+      return;
+    reset_sample = hold;
+    #((SIGNAL_READ_CYCLE - RESET_READ_CYCLE) * CLOCK_PERIOD);
+    if (row_aborted[index])
+      return;
+    signal_sample = hold;
+    check_cds(index, reset_sample, signal_sample);
+  endtask
+
+  // Begin a row and its pixel column
+  task automatic begin_row();
+    expected_busy = 1'b1;
+    expected_cycle = 0;
+    row = rows_started;
+    rows_started++;
+    if (row >= MAX_ROWS) begin
+      fail("more rows than the bench can follow");
+      finish_run();
+    end
+    if (planned_steps.size() == 0) begin
+      fail("a row starts that no scenario planned");
+      row_step[row] = 0.0;
+    end else begin
+      row_step[row] = planned_steps.pop_front();
+    end
+    row_aborted[row] = 1'b0;
+    col = PIXEL_RESET_V;
+    fork
+      follow_row(row);
+    join_none
+  endtask
+
+  // Track the expected row on each rising edge
+  always @(posedge clk) begin
+    bench_cycle++;
+    last_rise = $realtime;
+    if (bench_cycle > MAX_CYCLES) begin
+      fail($sformatf("run exceeds %0d cycles", MAX_CYCLES));
+      finish_run();
+    end
+
+    if (rst_n !== 1'b1)
+      expected_busy = 1'b0;
+    else if (expected_busy && expected_cycle != ROW_CYCLES - 1)
+      expected_cycle++;
+    else if (start === 1'b1)
+      begin_row();
+    else
+      expected_busy = 1'b0;
+
+    if (expected_busy && expected_cycle == STEP_CYCLE)
+      col = PIXEL_RESET_V - row_step[row];
+  end
+
+  // Abort the row in progress on reset
+  always @(negedge rst_n) begin
+    reset_asserted = $realtime;
+    if (expected_busy)
+      row_aborted[row] = 1'b1;
+    expected_busy = 1'b0;
+  end
+
+  // Record output edges
+  always @(posedge rst) rst_rise = $realtime;
+  always @(negedge rst) rst_fall = $realtime;
+  always @(posedge smp) smp_rise = $realtime;
+  always @(negedge smp) smp_fall = $realtime;
+
+  // Check that outputs move only on rising edges, or at once on reset
+  always @(rst, shr, shs, smp, busy) begin
+    if (armed) begin
+      count(EDGE);
+      if ($realtime != last_rise && $realtime != reset_asserted)
+        fail($sformatf("outputs changed to rst shr shs smp busy = %b at %.3f ns, away from a rising edge",
+                       {rst, shr, shs, smp, busy}, $realtime));
+    end
+  end
+
+  // Phase order and lengths
+  function automatic int phase_cycles_expected(input phase_kind kind);
+    case (kind)
+      PHASE_RST:            return RESET_CYCLES;
+      PHASE_GAP:            return GAP_CYCLES;
+      PHASE_SHR:            return SHR_CYCLES;
+      PHASE_CONVERT_RESET:  return RESET_CONVERT_CYCLES;
+      PHASE_SHS:            return SHS_CYCLES;
+      PHASE_CONVERT_SIGNAL: return SIGNAL_CONVERT_CYCLES;
+      default:              return 0;
+    endcase
+  endfunction
+
+  function automatic bit follows(input phase_kind earlier, input phase_kind later);
+    case (earlier)
+      PHASE_IDLE:           return later == PHASE_RST;
+      PHASE_RST:            return later == PHASE_GAP;
+      PHASE_GAP:            return later == PHASE_SHR;
+      PHASE_SHR:            return later == PHASE_CONVERT_RESET;
+      PHASE_CONVERT_RESET:  return later == PHASE_SHS;
+      PHASE_SHS:            return later == PHASE_CONVERT_SIGNAL;
+      PHASE_CONVERT_SIGNAL: return later == PHASE_RST || later == PHASE_IDLE;
+      default:              return 1'b1;
+    endcase
+  endfunction
+
+  function automatic phase_kind classify();
+    if (!busy)
+      return PHASE_IDLE;
+    case ({rst, shr, shs})
+      3'b100: return PHASE_RST;
+      3'b010: return PHASE_SHR;
+      3'b001: return PHASE_SHS;
+      3'b000:
+        case (phase)
+          PHASE_RST, PHASE_GAP:                  return PHASE_GAP;
+          PHASE_SHR, PHASE_CONVERT_RESET:        return PHASE_CONVERT_RESET;
+          PHASE_SHS, PHASE_CONVERT_SIGNAL:       return PHASE_CONVERT_SIGNAL;
+          default:                               return PHASE_INVALID;
+        endcase
+      default: return PHASE_INVALID;
+    endcase
+  endfunction
+
+  // Close the phase that just ended
+  task automatic close_phase(input phase_kind next);
+    int length;
+    length = phase_cycles_expected(phase);
+    if (length > 0) begin
+      count(WINDOW);
+      if (phase_cycles != length)
+        fail($sformatf("%s from cycle %0d lasted %0d cycles, expected %0d",
+                       phase_name(phase), phase_began, phase_cycles, length));
+    end
+
+    count(WINDOW);
+    if (next == PHASE_INVALID)
+      fail($sformatf("rst shr shs smp busy = %b after %s fits no phase",
+                     {rst, shr, shs, smp, busy}, phase_name(phase)));
+    else if (!follows(phase, next))
+      fail($sformatf("%s follows %s", phase_name(next), phase_name(phase)));
+
+    if (phase == PHASE_CONVERT_SIGNAL && in_row) begin
+      count(WINDOW);
+      rows_seen++;
+      if (row_cycles != ROW_CYCLES)
+        fail($sformatf("row from cycle %0d lasted %0d cycles, expected %0d",
+                       row_began, row_cycles, ROW_CYCLES));
+    end
+  endtask
+
+  task automatic track_phase();
+    phase_kind observed;
+    observed = classify();
+    if (observed == phase) begin
+      phase_cycles++;
+    end else begin
+      close_phase(observed);
+      phase = observed;
+      phase_cycles = 1;
+      phase_began = bench_cycle;
+      if (observed == PHASE_RST) begin
+        in_row = 1'b1;
+        row_cycles = 0;
+        row_began = bench_cycle;
+      end
+      if (observed == PHASE_IDLE)
+        in_row = 1'b0;
+    end
+    if (in_row)
+      row_cycles++;
+  endtask
+
+  task automatic discard_phase();
+    phase = PHASE_IDLE;
+    phase_cycles = 0;
+    in_row = 1'b0;
+  endtask
+
+  // Check the outputs in the middle of every cycle
+  task automatic monitor();
+    logic [4:0] outputs;
+    realtime separation;
+    outputs = {rst, shr, shs, smp, busy};
+
+    // Check for unknown outputs
+    count(KNOWN);
+    if ($isunknown(outputs)) begin
+      fail($sformatf("unknown output, rst shr shs smp busy = %b", outputs));
+      discard_phase();
+      return;
+    end
+
+    // Check every output low in reset
+    if (rst_n !== 1'b1) begin
+      count(RESET_LOW);
+      if (outputs != '0)
+        fail($sformatf("rst shr shs smp busy = %b in reset, expected all low", outputs));
+      discard_phase();
+      previous = outputs;
+      return;
+    end
+
+    // Check busy against the rows started
+    count(BUSY);
+    if (busy !== expected_busy)
+      fail($sformatf("busy is %b, expected %b", busy, expected_busy));
+    count(BUSY);
+    if (!busy && (rst || shr || shs || smp))
+      fail($sformatf("rst shr shs smp = %b while busy is low", outputs[4:1]));
+
+    // Check shr and shs inside smp
+    count(STROBE);
+    if (shr && shs)
+      fail("shr and shs both high");
+    count(STROBE);
+    if (smp !== (shr | shs))
+      fail($sformatf("smp is %b with shr %b and shs %b", smp, shr, shs));
+
+    // Check rst and smp apart by a whole cycle
+    count(OVERLAP);
+    if (rst && smp)
+      fail("rst and smp both high");
+    if (smp && !previous[1]) begin
+      count(OVERLAP);
+      separation = smp_rise - rst_fall;
+      if (separation < CLOCK_PERIOD - EDGE_TOLERANCE)
+        fail($sformatf("smp rose %.1f ns after rst fell, less than a clock cycle", separation));
+    end
+    if (rst && !previous[4]) begin
+      count(OVERLAP);
+      separation = rst_rise - smp_fall;
+      if (separation < CLOCK_PERIOD - EDGE_TOLERANCE)
+        fail($sformatf("rst rose %.1f ns after smp fell, less than a clock cycle", separation));
+    end
+
+    // Follow the phases
+    track_phase();
+    previous = outputs;
+  endtask
+
+  always @(negedge clk) begin
+    if (armed)
+      monitor();
+  end
+
+  // Scenario steps, each on a falling edge
+  task automatic wait_cycles(input int cycles);
+    repeat (cycles) @(negedge clk);
+  endtask
+
+  task automatic plan_row(input real step, input bit completes);
+    planned_steps.push_back(step);
+    if (completes)
+      planned_rows++;
+  endtask
+
+  task automatic assert_reset(input string when);
+    planned_resets++;
+    rst_n = 1'b0;
+    armed = 1'b1;
+    #1;
+    count(RESET_LOW);
+    if ({rst, shr, shs, smp, busy} !== 5'b0)
+      fail($sformatf("rst shr shs smp busy = %b just after reset %s, expected all low",
+                     {rst, shr, shs, smp, busy}, when));
+  endtask
+
+  // Print the counts and the verdict
+  function automatic int least_checks(input check_kind kind);
+    case (kind)
+      KNOWN, BUSY, STROBE, OVERLAP: return planned_rows * ROW_CYCLES;
+      RESET_LOW:                    return planned_resets;
+      EDGE:                         return planned_rows * 6;
+      WINDOW:                       return planned_rows * 13;
+      default:                      return planned_rows * 2;
+    endcase
+  endfunction
+
+  task automatic finish_run();
+    int total;
+    total = 0;
+    if (rows_seen != planned_rows)
+      fail($sformatf("%0d rows seen, %0d planned", rows_seen, planned_rows));
+    if (cds_results != planned_rows)
+      fail($sformatf("%0d CDS results read, %0d planned", cds_results, planned_rows));
+    for (int kind = 0; kind < KINDS; kind++) begin
+      total += checks[kind];
+      $display("sequencer_bench: %6d checks of %s", checks[kind], kind_name(check_kind'(kind)));
+      if (checks[kind] < least_checks(check_kind'(kind)))
+        fail($sformatf("only %0d checks of %s, expected at least %0d",
+                       checks[kind], kind_name(check_kind'(kind)), least_checks(check_kind'(kind))));
+    end
+    $display("sequencer_bench: %0d rows seen of %0d planned, %0d CDS results, %0d cycles",
+             rows_seen, planned_rows, cds_results, bench_cycle + 1);
+    $display("checks = %0d", total);
+    $display("failures = %0d", failures);
+    $finish;
+  endtask
+
+  initial begin
+    read_parameters();
+    vdda = vdda_quiet_v;
+    for (real step = 0.0; step < 0.45; step += 0.1)
+      $display("sequencer_bench: CDS allowance at %.1f V is %.3f mV (gain %.3f, pedestal %.3f, settling %.3f)",
+               step, cds_allowance(step) * 1.0e3, gain_allowance(step) * 1.0e3,
+               pedestal_allowance(step) * 1.0e3, SETTLING_ALLOWANCE_V * 1.0e3);
+
+    // Power up in reset, start still unknown
+    // The column stays at 0 V until the first row, because the model's stored column starts at
+    // 0 V and any other level would pull its output far below ground while idle.
+    $display("sequencer_bench: power-up in reset");
+    #1 assert_reset("at power-up");
+    wait_cycles(4);
+    start = 1'b0;
+    wait_cycles(4);
+
+    // Release reset between edges
+    #(CLOCK_PERIOD / 4) rst_n = 1'b1;
+    wait_cycles(6);
+
+    // Run one row from a one-cycle start pulse
+    $display("sequencer_bench: one row from a one-cycle start pulse");
+    plan_row(0.4, 1'b1);
+    start = 1'b1;
+    wait_cycles(1);
+    start = 1'b0;
+    wait_cycles(ROW_CYCLES + 20);
+
+    // Drop start mid-row, then pulse it at cycle 70, which the row must ignore
+    $display("sequencer_bench: start dropped at cycle 50 and pulsed at cycle 70");
+    plan_row(0.1, 1'b1);
+    start = 1'b1;
+    wait_cycles(51);
+    start = 1'b0;
+    wait_cycles(20);
+    start = 1'b1;
+    wait_cycles(1);
+    start = 1'b0;
+    wait_cycles(ROW_CYCLES - 71 + 20);
+
+    // Run five rows back to back, dropping start in the fifth
+    $display("sequencer_bench: five rows back to back, steps 0 to 0.4 V, start dropped at cycle 40 of the last");
+    for (int index = 0; index < 5; index++)
+      plan_row(0.1 * index, 1'b1);
+    start = 1'b1;
+    wait_cycles(4 * ROW_CYCLES + 41);
+    start = 1'b0;
+    wait_cycles(ROW_CYCLES - 41 + 20);
+
+    // Start the next row from the last cycle only
+    $display("sequencer_bench: start raised in the last cycle of a row");
+    plan_row(0.3, 1'b1);
+    plan_row(0.2, 1'b1);
+    start = 1'b1;
+    wait_cycles(1);
+    start = 1'b0;
+    wait_cycles(ROW_CYCLES - 1);
+    start = 1'b1;
+    wait_cycles(1);
+    start = 1'b0;
+    wait_cycles(ROW_CYCLES + 20);
+
+    // Assert reset in SHS, hold it with start high, release it between edges
+    $display("sequencer_bench: reset asserted at cycle 70 and released with start high");
+    plan_row(0.3, 1'b0);
+    plan_row(0.2, 1'b1);
+    start = 1'b1;
+    wait_cycles(1);
+    start = 1'b0;
+    wait_cycles(59);
+    start = 1'b1;
+    wait_cycles(11);
+    #(CLOCK_PERIOD / 4) assert_reset("in SHS");
+    wait_cycles(4);
+    #(CLOCK_PERIOD / 4) rst_n = 1'b1;
+    wait_cycles(31);
+    start = 1'b0;
+    wait_cycles(ROW_CYCLES - 30 + 20);
+
+    finish_run();
+  end
+
+endmodule
