@@ -11,11 +11,12 @@ OXIDE := build/benches/channel_oxide.inc
 SHIFTER_OXIDE := build/benches/shifter_oxide.inc
 SIZED := build/sizer/kc_opamp.spice
 LAYOUT := build/layout/kc_opamp.gds
+FLOW := build/flow/figures.txt
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all deps size netlist layout layout-png channel crossings plots test check pending clean
+.PHONY: all deps size netlist layout layout-png flow channel crossings plots test check pending clean
 
-all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED) $(LAYOUT)
+all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED) $(LAYOUT) $(FLOW)
 
 # compile the sequencer for d_cosim
 $(SEQUENCER): rtl/kc_sequencer.sv
@@ -42,6 +43,15 @@ $(LAYOUT): layout/kc_opamp.py cells/kc_opamp.spice
 	$(PYTHON_EXE) layout/kc_opamp.py cells/kc_opamp.spice $@
 
 layout: $(LAYOUT)
+
+# run the sequencer through the stock ORFS flow and keep its figures (about a minute)
+$(FLOW): rtl/kc_sequencer.sv $(wildcard flow/*) measure/flow.py measure/data.py
+	mkdir -p $(dir $@)
+	sh flow/run.sh build/flow > $@.new
+	mv $@.new $@
+	cat $@
+
+flow: $(FLOW)
 
 # datasheet picture of the drawn core
 layout-png: $(LAYOUT)

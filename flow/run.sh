@@ -1,0 +1,45 @@
+#!/bin/sh
+# Row sequencer through the stock ORFS flow
+set -eu
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+folder=${1:-${SIGNOFF_DIR:-build/flow}}
+: "${FLOW_HOME:?FLOW_HOME must name the ORFS flow folder}"
+library="$FLOW_HOME/platforms/ihp-sg13g2/lib"
+run="ihp-sg13g2/kc_sequencer/base"
+cd "$root"
+mkdir -p "$folder"
+folder=$(cd "$folder" && pwd)
+
+# Start from an empty run, because ORFS does not rebuild on a changed setting
+rm -rf "$folder/logs" "$folder/objects" "$folder/reports" "$folder/results"
+
+# Run the flow on two cores
+# Pass -j1 so that a parallel make of the project adds no steps beside it.
+echo "flow: running ORFS into $folder" >&2
+start=$(date +%s)
+if ! make -j1 -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$folder" NUM_CORES=2 >&2; then
+    echo "flow: ORFS failed, its logs are in $folder/logs/$run" >&2
+    exit 1
+fi
+echo "flow: ORFS took $(( $(date +%s) - start )) s" >&2
+
+# Time the result at each corner alone
+results="$folder/results/$run"
+for corner in slow fast; do
+    case $corner in
+        slow) liberty="$library/sg13g2_stdcell_slow_1p08V_125C.lib" ;;
+        fast) liberty="$library/sg13g2_stdcell_fast_1p32V_m40C.lib" ;;
+    esac
+    report="$folder/reports/$run/timing_$corner.rpt"
+    echo "flow: timing the $corner corner into $report" >&2
+    if ! TIMING_LIBERTY="$liberty" TIMING_ODB="$results/6_final.odb" TIMING_SPEF="$results/6_final.spef" \
+        TIMING_SDC="$root/flow/kc_sequencer.sdc" \
+        openroad -no_init -no_splash -exit -threads 2 "$root/flow/slack.tcl" > "$report"; then
+        echo "flow: timing the $corner corner failed" >&2
+        exit 1
+    fi
+done
+
+# Read the figures
+python3 -m measure.flow "$folder"

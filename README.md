@@ -41,11 +41,11 @@ Every figure below comes from `signoff run signoff/kohl_column.toml` and `signof
 | Op-amp core: extracted inn-to-out capacitance | at most 1 fF | 0 fF | drawn core | drawn |
 | Op-amp core: LU.b and wide-line spacing, the project's own script | 0 of each | 0 | drawn core | drawn |
 
-The shortest bench of each block was also run once at the crossings of the ranges, and met every row there ([doc/crossings.md](doc/crossings.md)). The real-number model, the sequencer's self-checking bench around it, the stock OpenROAD flow and the fault that must move a figure of the model are not built yet. They stand in [signoff/pending](signoff/pending), which CI prints, and the model and flow rows fail as not measured until then.
+The shortest bench of each block was also run once at the crossings of the ranges, and met every row there ([doc/crossings.md](doc/crossings.md)). The real-number model, the sequencer's self-checking bench around it and the fault that must move a figure of the model are not built yet. They stand in [signoff/pending](signoff/pending), which CI prints, and the model rows fail as not measured until then.
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys with read_slang, KLayout's Python module in `$PYTHON_EXE` (for the layout script), Python 3.11 with numpy, scipy and klayout, and the sign-off command `signoff`, which judges every figure and runs the kit's KLayout DRC and Magic and netgen LVS. The project writes no checks of its own for what `signoff` checks, except the two layout rules (LU.b and the spacing beside wide lines) that the specification asks it to measure with its own script as well.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys with read_slang, OpenROAD with the OpenROAD-flow-scripts flow folder in `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE` (for the layout script), Python 3.11 with numpy, scipy and klayout, and the sign-off command `signoff`, which judges every figure and runs the kit's KLayout DRC and Magic and netgen LVS. The project writes no checks of its own for what `signoff` checks, except the two layout rules (LU.b and the spacing beside wide lines) that the specification asks it to measure with its own script as well.
 
 Size the op-amp and run the whole channel with its sequencer at tt:
 
@@ -53,7 +53,7 @@ Size the op-amp and run the whole channel with its sequencer at tt:
 make channel
 ```
 
-This runs the sizer, which prints its predicted gain and unity-gain frequency against ngspice at every iteration, compiles the sequencer for d_cosim, draws the op-amp core (build/layout/kc_opamp.gds), and runs the channel bench. It prints the CDS gain, its intercept (`offset_mv`), the largest fit residual (`inl_mv`) and the largest gate-oxide voltage. `make size` writes the sized netlist to `cells/kc_opamp.spice`. `make crossings` runs each block's shortest bench at the crossings of the ranges and records them in doc/crossings.md, and `make plots` and `make layout-png` renew the datasheet's pictures.
+This runs the sizer, which prints its predicted gain and unity-gain frequency against ngspice at every iteration, compiles the sequencer for d_cosim, runs its stock OpenROAD flow, draws the op-amp core (build/layout/kc_opamp.gds), and runs the channel bench. It prints the CDS gain, its intercept (`offset_mv`), the largest fit residual (`inl_mv`) and the largest gate-oxide voltage. `make size` writes the sized netlist to `cells/kc_opamp.spice`. `make flow` takes the sequencer through the stock OpenROAD flow into build/flow in about a minute, on two cores, and prints the router's violations and the worst setup and hold slack at the slow and fast Liberty corners ([doc/flow.md](doc/flow.md)). `make crossings` runs each block's shortest bench at the crossings of the ranges and records them in doc/crossings.md, and `make plots` and `make layout-png` renew the datasheet's pictures.
 
 Run the tests and the sign-off:
 
@@ -71,6 +71,7 @@ This installs the Python packages that the project imports, runs pytest, runs `s
 | `sizer/` | The sequential convex program that writes `cells/kc_opamp.spice` |
 | `layout/` | The KLayout script that draws the op-amp core from `cells/kc_opamp.spice` |
 | `rtl/` | The row sequencer |
+| `flow/` | The sequencer's ORFS configuration, constraints and timing script |
 | `benches/` | ngspice decks, one for each figure, and their fixtures |
 | `measure/` | Post-processing of the benches' raw results, and the project's own layout rule script |
 | `signoff/` | The sign-off configurations of the channel and the op-amp core, the copies of the locked limits, and the pending list |
