@@ -52,3 +52,17 @@ Once the tree is built (`::clock_tree_built` set to 1), the port delays count fr
 | `hold_slack_slow_ns`, `hold_slack_fast_ns` | Worst min slack (hold and removal) |
 
 The measurement fails on a timing report that names another corner's Liberty file, finds no constrained path, or leaves a port or an endpoint unconstrained.
+
+## Results
+
+The figures below come from `signoff sim signoff/kohl_column.toml flow --corner tt` at revision aaf7875, which took 60 s.
+
+| Figure | Value | Limit |
+|---|---|---|
+| `route_violations` | 0 | at most 0 |
+| `setup_slack_slow_ns` | 38.907 ns | at least 0 |
+| `hold_slack_slow_ns` | 0.3379 ns | at least 0 |
+| `setup_slack_fast_ns` | 39.4275 ns | at least 0 |
+| `hold_slack_fast_ns` | 0.1103 ns | at least 0 |
+
+The routed block holds 12 registers, 3 clock buffers and 60 other cells in 1214 um² of cells, 33 % of the core. The setup slack is set by the input budgets of 10 ns (the recovery check of `rst_n` at the slow corner), and the hold slack at the fast corner by the outputs against their 0 ns minimum delay.
