@@ -13,7 +13,7 @@ SIZED := build/sizer/kc_opamp.spice
 LAYOUT := build/layout/kc_opamp.gds
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all deps size netlist layout layout-png channel crossings plots test check pending clean
+.PHONY: all deps size netlist layout layout-png channel crossings linearity plots test check pending clean
 
 all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED) $(LAYOUT)
 
@@ -62,6 +62,17 @@ channel: all
 # the blocks' shortest benches at the crossing corners, outside CI; writes doc/crossings.md
 crossings: all
 	sh benches/crossings.sh
+
+# the model's linearity over 256 steps at every corner, each from a fresh characterisation, outside
+# CI; writes doc/linearity.md and doc/linearity.png, failures too
+LINEARITY_RUNS := build/linearity/runs
+LINEARITY_SIM := $(SIGNOFF) sim $(CONFIG) model_gain -j 3 --out $(LINEARITY_RUNS)
+LINEARITY_RECORD := $(PYTHON) -m model.linearity $(LINEARITY_RUNS) --steps 256 --work build/linearity/model \
+	--record doc/linearity.md --plot doc/linearity.png
+linearity: $(LAYOUT)
+	status=0; $(LINEARITY_SIM) || status=1; \
+	$(LINEARITY_RECORD) --command "$(LINEARITY_SIM)" --command "$(LINEARITY_RECORD)" || status=1; \
+	exit $$status
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:

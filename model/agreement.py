@@ -1,0 +1,206 @@
+# Model against the transistor channel
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.channel import fit
+from measure.data import MeasureError, format_value, progress, read_entries
+from model import characterise, spice
+
+MODEL = spice.ROOT / "model" / "kc_channel_model.sv"
+RAMP_BENCH = spice.ROOT / "model" / "kc_model_ramp.sv"
+RAMP_DECK = spice.DECKS / "ramp.sp"
+PARAMETER_FILE = "kc_channel_model.params"
+
+# Ramp of the agreement run, in the row timing of the channel bench
+STEPS = 9
+FULL_SCALE = 0.4
+LEAD_STEPS = (0.4, 0.2)
+START = 2e-6
+ROW = 5e-6
+CLOCK = 50e-9
+STEP_CYCLE = 57
+EDGE = 20e-9
+STOP_AFTER = 12 * CLOCK
+STEP_TOLERANCE = 1e-6
+FIELDS = ("step", "reset", "signal")
+
+
+def ramp_steps(steps=STEPS, full_scale=FULL_SCALE):
+    return [*LEAD_STEPS, *(full_scale * index / (steps - 1) for index in range(steps))]
+
+
+def read_ramp(path):
+    """Every measured row's step, reset sample and signal sample, from a record closed by 'rows = N'."""
+    path = Path(path)
+    entries = read_entries(path)
+    if not entries or entries[-1][1] != "rows":
+        raise MeasureError(f"{path}: no closing 'rows' line, so the run did not finish")
+    count = entries[-1][2]
+    values = {}
+    for number, name, value in entries[:-1]:
+        if name in values:
+            raise MeasureError(f"{path}: {name} appears twice (line {number})")
+        values[name] = value
+    if count < 2 or count != round(count):
+        raise MeasureError(f"{path}: rows = {count:g}, a whole number of at least 2 is needed")
+    names = [f"{field}_{row}" for row in range(int(count)) for field in FIELDS]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing[:6])}{' and more' if len(missing) > 6 else ''}")
+    extra = sorted(set(values) - set(names))
+    if extra:
+        raise MeasureError(f"{path}: {', '.join(extra)} beyond the {int(count)} rows")
+    return {field: np.array([values[f"{field}_{row}"] for row in range(int(count))]) for field in FIELDS}
+
+
+def cds_fit(rows):
+    """Gain, offset and largest residual of the CDS result against the step."""
+    return fit(rows["step"], rows["signal"] - rows["reset"])
+
+
+def compare(model, channel):
+    """Largest difference of the settled samples and of the CDS results, model against transistors."""
+    if len(model["step"]) != len(channel["step"]):
+        raise MeasureError(f"the model has {len(model['step'])} rows and the transistors {len(channel['step'])}")
+    mismatch = np.abs(model["step"] - channel["step"])
+    if mismatch.max() > STEP_TOLERANCE:
+        row = int(np.argmax(mismatch))
+        raise MeasureError(f"row {row} steps {model['step'][row]:.6g} V in the model and {channel['step'][row]:.6g} V on transistors")
+
+    differences = {sample: model[sample] - channel[sample] for sample in ("reset", "signal")}
+    worst = {sample: int(np.argmax(np.abs(difference))) for sample, difference in differences.items()}
+    sample = max(worst, key=lambda name: abs(differences[name][worst[name]]))
+    row = worst[sample]
+    cds = (model["signal"] - model["reset"]) - (channel["signal"] - channel["reset"])
+    model_gain, _, model_inl = cds_fit(model)
+    channel_gain, _, channel_inl = cds_fit(channel)
+    for index in range(len(model["step"])):
+        progress(f"row {index}: step {channel['step'][index]:.4f} V, reset {differences['reset'][index] * 1e3:+.4f} mV, "
+                 f"signal {differences['signal'][index] * 1e3:+.4f} mV, model against transistors")
+    return [
+        ("error_mv", abs(differences[sample][row]) * 1e3),
+        ("error_signed_mv", differences[sample][row] * 1e3),
+        ("worst_row", row),
+        ("worst_is_signal", int(sample == "signal")),
+        ("reset_error_mv", float(np.max(np.abs(differences["reset"]))) * 1e3),
+        ("signal_error_mv", float(np.max(np.abs(differences["signal"]))) * 1e3),
+        ("cds_error_mv", float(np.max(np.abs(cds))) * 1e3),
+        ("gain", model_gain),
+        ("inl_mv", model_inl * 1e3),
+        ("channel_gain", channel_gain),
+        ("channel_inl_mv", channel_inl * 1e3),
+    ]
+
+
+def model_figures(model):
+    gain, offset, inl = cds_fit(model)
+    return [("gain", gain), ("offset_mv", offset * 1e3), ("inl_mv", inl * 1e3)]
+
+
+def run_model(folder, parameters, vdda, steps=STEPS, full_scale=FULL_SCALE):
+    """Compile the model with the sequencer and run it over the ramp in Icarus."""
+    folder = Path(folder)
+    compiled = spice.compile_verilog(folder / "kc_model_ramp.vvp", "kc_model_ramp", [RAMP_BENCH, MODEL, spice.SEQUENCER])
+    record = folder / "model_ramp.txt"
+    record.unlink(missing_ok=True)
+    command = ["vvp", "-n", str(compiled), f"+model_params={Path(parameters).resolve()}", f"+steps={steps}",
+               f"+full_scale={full_scale}", f"+vdda={vdda}", f"+record={record.resolve()}"]
+    progress(" ".join(command))
+    log = folder / "model_ramp.log"
+    with open(log, "w") as output:
+        result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "FATAL" in text or "ERROR" in text:
+        raise spice.SimulationError(f"the model's ramp failed (exit {result.returncode}):\n{text[-2000:]}")
+    return read_ramp(record)
+
+
+def ramp_deck(sequencer, steps=STEPS, full_scale=FULL_SCALE):
+    """The transistor ramp deck, with the step of every row written into the pixel source."""
+    points = ["+ 0 0"]
+    rows = ramp_steps(steps, full_scale)
+    for row, step in enumerate(rows):
+        begin = START + row * ROW
+        fall = begin + STEP_CYCLE * CLOCK
+        points.append(f"+ {fall * 1e9:.0f}n 0 {(fall + EDGE) * 1e9:.0f}n {-step:.9g}")
+        points.append(f"+ {(begin + ROW) * 1e9:.0f}n {-step:.9g} {(begin + ROW + EDGE) * 1e9:.0f}n 0")
+    stop = START + len(rows) * ROW + STOP_AFTER
+    text = RAMP_DECK.read_text()
+    replacements = {
+        "@SEQUENCER@": str(Path(sequencer).resolve()),
+        "@STEPS@": "\n".join(points),
+        "@ROWS@": str(len(rows) + 1),
+        "@STOP@": f"{stop * 1e9:.0f}n",
+        "@MEASURED@": " ".join(str(index) for index in range(steps)),
+        "@COUNT@": str(steps),
+    }
+    for mark, value in replacements.items():
+        if mark not in text:
+            raise spice.SimulationError(f"{RAMP_DECK}: no {mark} to fill")
+        text = text.replace(mark, value)
+    return text
+
+
+def run_channel(folder, header, netlist, steps=STEPS, full_scale=FULL_SCALE):
+    """Simulate the transistor channel with its sequencer through d_cosim over the ramp."""
+    folder = Path(folder)
+    sequencer = spice.compile_verilog(folder / "kc_sequencer.vvp", "kc_sequencer", [spice.SEQUENCER])
+    deck = spice.prepare_deck(RAMP_DECK, ramp_deck(sequencer, steps, full_scale))
+    spice.simulate(folder / "ramp", "ramp", deck, header, netlist)
+    return read_ramp(folder / "ramp" / "ramp.txt")
+
+
+def supply_volts():
+    value = os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise spice.SimulationError("SIGNOFF_VDD is not set, so the quiet supply is unknown")
+    try:
+        return float(value)
+    except ValueError:
+        raise spice.SimulationError(f"SIGNOFF_VDD = {value} is not a number") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.agreement",
+                                     description="Characterise the channel model at one corner and compare it with the transistors over a ramp.")
+    parser.add_argument("--model-only", action="store_true", help="print the model's CDS figures and skip the transistor ramp")
+    arguments = parser.parse_args(argv)
+
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise spice.SimulationError("SIGNOFF_DIR is not set")
+        folder = Path(folder)
+        header, netlist = spice.corner_inputs()
+        vdda = supply_volts()
+
+        # Characterise the blocks, then run the model over the ramp
+        parameters = folder / PARAMETER_FILE
+        characterise.characterise(folder / "characterise", parameters, header, netlist)
+        model = run_model(folder / "model", parameters, vdda)
+        if arguments.model_only:
+            figures = model_figures(model)
+        else:
+            channel = run_channel(folder / "channel", header, netlist)
+            figures = compare(model, channel)
+    except (MeasureError, spice.SimulationError) as error:
+        print(f"model.agreement: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"model.agreement: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {format_value(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

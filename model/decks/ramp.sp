@@ -1,0 +1,50 @@
+Whole channel with its sequencer over a ramp of pixel steps, quiet supply
+.include setup.spice
+
+xsupplies vdda vddd 0 bench_supplies
+xvref vref 0 bench_vref
+xbias ibias 0 bench_bias
+
+* 20 MHz clock; reset released and start raised before the edge at 2 us, which begins row 0
+vclock clock 0 pulse(0 {vdig} 0 1n 1n 24n 50n)
+vreset reset_n 0 pwl(0 0 1.5u 0 1.501u {vdig})
+vstart start 0 pwl(0 0 1.975u 0 1.976u {vdig})
+adigital [clock reset_n start] [clock_d reset_n_d start_d] to_digital
+.model to_digital adc_bridge(in_low={vdig/2} in_high={vdig/2})
+asequencer [clock_d reset_n_d start_d] [rst_d shr_d shs_d smp_d busy_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["@SEQUENCER@"]
+aanalog [rst_d smp_d] [rst_out smp_out] to_analog
+.model to_analog dac_bridge(out_low=0 out_high={vdig})
+xbuf_rst rst rst_out vddd 0 sg13g2_buf_2
+xbuf_smp smp smp_out vddd 0 sg13g2_buf_2
+
+* pixel column: two lead-in rows step 0.4 and 0.2 V, then the measured rows step up the ramp,
+* each at cycle 57 and each recovering when the next row starts
+vsteps steps 0 pwl(
+@STEPS@)
+xpixel col steps 0 bench_pixel start=2u rows=@ROWS@ step=0
+
+xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
+xhold hold 0 bench_hold
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(hold) v(steps)
+tran 1n @STOP@ uic
+
+* Read measured row k (row k + 2 of the run) 10 ns before each conversion window ends, at
+* cycle 55 and at cycle 11 of the next row. Its step is read from the pixel source at cycle 80.
+foreach k @MEASURED@
+  let step_read = 2u + ($k + 2)*5u + 80*50n
+  let reset_read = 2u + ($k + 2)*5u + 55*50n - 10n
+  let signal_read = 2u + ($k + 3)*5u + 11*50n - 10n
+  meas tran drop_$k find v(steps) at=$&step_read
+  let step_$k = -drop_$k
+  meas tran reset_$k find v(hold) at=$&reset_read
+  meas tran signal_$k find v(hold) at=$&signal_read
+  print step_$k reset_$k signal_$k >> ramp.txt
+end
+echo "rows = @COUNT@" >> ramp.txt
+.endc
+.end
