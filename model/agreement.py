@@ -105,7 +105,7 @@ def model_figures(model):
 
 def run_model(folder, parameters, vdda, steps=STEPS, full_scale=FULL_SCALE):
     """Compile the model with the sequencer and run it over the ramp in Icarus."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     compiled = spice.compile_verilog(folder / "kc_model_ramp.vvp", "kc_model_ramp", [RAMP_BENCH, MODEL, spice.SEQUENCER])
     record = folder / "model_ramp.txt"
     record.unlink(missing_ok=True)

@@ -1,5 +1,6 @@
 # Model linearity tests
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -59,10 +60,12 @@ def test_record_at_every_corner(tmp_path):
         folder.mkdir(parents=True)
         (folder / agreement.PARAMETER_FILE).write_text((CASES / "model_params_flat.params").read_text())
     record, plot = tmp_path / "linearity.md", tmp_path / "linearity.png"
-    command = [sys.executable, "-m", "model.linearity", str(tmp_path / "runs"), "--steps", "4", "--work", str(tmp_path / "model"),
+    # Name the work folder relative to where the command runs, as the make target does
+    command = [sys.executable, "-m", "model.linearity", "runs", "--steps", "4", "--work", "model",
                "--record", str(record), "--plot", str(plot)]
     print("running " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=300)
     print(result.stderr)
     assert result.returncode == 0, result.stderr
     text = record.read_text()
