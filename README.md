@@ -41,7 +41,16 @@ Every figure below comes from `signoff run signoff/kohl_column.toml` and `signof
 | Op-amp core: extracted inn-to-out capacitance | at most 1 fF | 0 fF | drawn core | drawn |
 | Op-amp core: LU.b and wide-line spacing, the project's own script | 0 of each | 0 | drawn core | drawn |
 
-The shortest bench of each block was also run once at the crossings of the ranges, and met every row there ([doc/crossings.md](doc/crossings.md)). The real-number model, the sequencer's self-checking bench around it, the stock OpenROAD flow and the fault that must move a figure of the model are not built yet. They stand in [signoff/pending](signoff/pending), which CI prints, and the model and flow rows fail as not measured until then.
+The shortest bench of each block was also run once at the crossings of the ranges, and met every row there ([doc/crossings.md](doc/crossings.md)).
+
+The real-number model ([doc/model.md](doc/model.md)) is characterised at each corner from block runs with the extracted op-amp core and compared with the transistor channel over a ramp of nine pixel steps. Its figures below come from `signoff sim signoff/kohl_column.toml model --corner C`, one corner at a time at revision f67784a, and from the model_gain runs of `make linearity` at revision a2cfbd4, not from the whole sign-off run above.
+
+| Row | Limit | Worst figure | Where | Op-amp |
+|---|---|---|---|---|
+| Model against the channel's held samples, quiet supply | at most 2 mV | 0.145 mV | ff_cold | extracted |
+| CDS gain of the model, nine steps | 3.92 to 4.08 | 3.9980 | ss_hot | extracted |
+
+The model's linearity over 256 steps at every corner is recorded in [doc/linearity.md](doc/linearity.md). The sequencer's self-checking bench around the model and the stock OpenROAD flow are not built yet. They stand in [signoff/pending](signoff/pending), which CI prints, and their rows fail as not measured until then.
 
 ## Use
 
@@ -53,7 +62,7 @@ Size the op-amp and run the whole channel with its sequencer at tt:
 make channel
 ```
 
-This runs the sizer, which prints its predicted gain and unity-gain frequency against ngspice at every iteration, compiles the sequencer for d_cosim, draws the op-amp core (build/layout/kc_opamp.gds), and runs the channel bench. It prints the CDS gain, its intercept (`offset_mv`), the largest fit residual (`inl_mv`) and the largest gate-oxide voltage. `make size` writes the sized netlist to `cells/kc_opamp.spice`. `make crossings` runs each block's shortest bench at the crossings of the ranges and records them in doc/crossings.md, and `make plots` and `make layout-png` renew the datasheet's pictures.
+This runs the sizer, which prints its predicted gain and unity-gain frequency against ngspice at every iteration, compiles the sequencer for d_cosim, draws the op-amp core (build/layout/kc_opamp.gds), and runs the channel bench. It prints the CDS gain, its intercept (`offset_mv`), the largest fit residual (`inl_mv`) and the largest gate-oxide voltage. `make size` writes the sized netlist to `cells/kc_opamp.spice`. `make crossings` runs each block's shortest bench at the crossings of the ranges and records them in doc/crossings.md, `make linearity` records the model's linearity at every corner in doc/linearity.md, and `make plots` and `make layout-png` renew the datasheet's pictures.
 
 Run the tests and the sign-off:
 
@@ -75,4 +84,5 @@ This installs the Python packages that the project imports, runs pytest, runs `s
 | `measure/` | Post-processing of the benches' raw results, and the project's own layout rule script |
 | `signoff/` | The sign-off configurations of the channel and the op-amp core, the copies of the locked limits, and the pending list |
 | `doc/` | Datasheet, design review, and a note for each design failure met |
+| `model/` | The channel's real-number model, its characteriser, its ramp testbench and the decks of its block runs |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
