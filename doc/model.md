@@ -81,7 +81,7 @@ The model_gain bench, run at every corner by `make linearity` at revision a2cfbd
 
 ## Planted fault
 
-tests/faults/sampling_unit_short.patch draws the fourth Cs unit 16.2 um long instead of 18.2 um. The characterised ideal gain follows the short unit, and model_gain fails at every corner. It was checked with the patch applied to a copy of the project, by `signoff sim signoff/kohl_column.toml model_gain --corner tt`, which gave 3.8888 against 3.9983 without the patch.
+tests/faults/sampling_unit_short.patch draws the fourth Cs unit 16.2 um long instead of 18.2 um. The characterised ideal gain follows the short unit, and the model's CDS gain falls below the 3.92 of the model_gain row. It was checked with the patch applied to a copy of the project, by `signoff sim signoff/kohl_column.toml model_gain` at tt and at ss_hot, which gave 3.8888 and 3.8885 against 3.9983 and 3.9980 without the patch. The other three corners were not run with the patch.
 
 ## Linearity
 
