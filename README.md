@@ -18,7 +18,7 @@ Kohl-Column is the correlated-double-sampling column amplifier of a CMOS image s
 
 ## Results
 
-Every figure below comes from `signoff run signoff/kohl_column.toml` and `signoff run signoff/kc_opamp.toml` on 2026-12-25 at revision 90f4991. The op-amp core is drawn and is simulated extracted from its layout in every row. The switches, level shifters and capacitor network are simulated from their schematics, with estimated wire loads and MIM bottom-plate parasitics. Each figure is the worst over the five corners unless the row names one. The full table per corner is in [doc/datasheet.md](doc/datasheet.md).
+Every figure below comes from `signoff run signoff/kohl_column.toml` and `signoff run signoff/kc_opamp.toml` on 2026-12-25 at revision 7d92738, and both end in SIGNOFF PASS. The op-amp core is drawn and is simulated extracted from its layout in every row. The switches, level shifters and capacitor network are simulated from their schematics, with estimated wire loads and MIM bottom-plate parasitics. Each figure is the worst over the five corners unless the row names one. The full table per corner is in [doc/datasheet.md](doc/datasheet.md), and [signoff/pending](signoff/pending) is empty.
 
 | Row | Limit | Worst figure | Where | Op-amp |
 |---|---|---|---|---|
@@ -36,21 +36,16 @@ Every figure below comes from `signoff run signoff/kohl_column.toml` and `signof
 | Sample-switch pedestal at 0.9 and 2.5 V | within 0.5 mV | 0.28 mV | ff_hot | extracted |
 | Reset level, mean and 3 sigma of 30 mismatch samples | within 10 mV of vref | -9.01 mV | tt | extracted |
 | Level shifter delay, and at ss, -20 C, VDDA 3.6 V | at most 10 ns | 4.70 ns, 4.06 ns | ss_hot, ss_cold at 3.6 V | not used |
-| Sequencer outputs unknown after reset, in Icarus | 0 | 0 | one run | not used |
 | Op-amp core: KLayout DRC errors, LVS | 0, match | 0, match | drawn core | drawn |
 | Op-amp core: extracted inn-to-out capacitance | at most 1 fF | 0 fF | drawn core | drawn |
 | Op-amp core: LU.b and wide-line spacing, the project's own script | 0 of each | 0 | drawn core | drawn |
+| Real-number model against the channel's held samples over nine steps, quiet supply | at most 2 mV | 0.145 mV | ff_cold | extracted (channel), model |
+| CDS gain of the real-number model, from its characterisation | 3.92 to 4.08 | 3.9980 | ss_hot | model |
+| Sequencer testbench around the model: failed checks, and outputs unknown after reset (reset test without the model) | 0, 0 | 0 of 7375, 0 | tt | model |
+| Sequencer in the stock OpenROAD flow: route violations | 0 | 0 | routed block | not used |
+| Sequencer setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 | 38.91 and 0.338 ns slow, 39.43 and 0.110 ns fast | routed block | not used |
 
-The shortest bench of each block was also run once at the crossings of the ranges, and met every row there ([doc/crossings.md](doc/crossings.md)).
-
-The real-number model ([doc/model.md](doc/model.md)) is characterised at each corner from block runs with the extracted op-amp core and compared with the transistor channel over a ramp of nine pixel steps. Its figures below come from `signoff sim signoff/kohl_column.toml model --corner C`, one corner at a time at revision f67784a, and from the model_gain runs of `make linearity` at revision a2cfbd4, not from the whole sign-off run above.
-
-| Row | Limit | Worst figure | Where | Op-amp |
-|---|---|---|---|---|
-| Model against the channel's held samples, quiet supply | at most 2 mV | 0.145 mV | ff_cold | extracted |
-| CDS gain of the model, nine steps | 3.92 to 4.08 | 3.9980 | ss_hot | extracted |
-
-The model's linearity over 256 steps at every corner is recorded in [doc/linearity.md](doc/linearity.md).
+The real-number model ([doc/model.md](doc/model.md)) is characterised at each corner from block runs with the extracted op-amp core, so a model figure follows the layout too. Its linearity over 256 steps at every corner is recorded in [doc/linearity.md](doc/linearity.md), and the sequencer's flow in [doc/flow.md](doc/flow.md). The shortest bench of each block was also run once at the crossings of the ranges, and met every row there ([doc/crossings.md](doc/crossings.md)).
 
 ## Use
 

@@ -2,7 +2,7 @@
 
 Kohl-Column is a correlated-double-sampling column amplifier for a CMOS image sensor on IHP SG13G2. Each column has a switched-capacitor amplifier with a gain of Cs/Cf = 4. In reset the op-amp runs in unity feedback with its output at vref, and Cs charges to the pixel's reset level. After reset the output is sampled onto the column ADC's 1 pF hold capacitor (SHR). When the pixel's transfer gate fires, the column falls by up to 0.4 V, the output rises by up to 1.6 V, and it is sampled again (SHS). The ADC converts each sample while the sample switch is open and subtracts the two, so the op-amp's offset and the reset switch's charge and kT/C noise cancel.
 
-The op-amp core (kc_opamp with its compensation and bias mirror) is drawn, and every channel figure below simulates it extracted from its layout. The switches, the level shifters and the capacitor network stay schematic, with estimated wire loads (0.1 fF per um of route) and MIM bottom-plate estimates. The figures come from `signoff run signoff/kohl_column.toml` and `signoff run signoff/kc_opamp.toml` of 2026-12-25 at revision 90f4991 unless a line says otherwise.
+The op-amp core (kc_opamp with its compensation and bias mirror) is drawn, and every channel figure below simulates it extracted from its layout. The switches, the level shifters and the capacitor network stay schematic, with estimated wire loads (0.1 fF per um of route) and MIM bottom-plate estimates. The figures come from `signoff run signoff/kohl_column.toml` and `signoff run signoff/kc_opamp.toml` of 2026-12-25 at revision 7d92738 unless a line says otherwise. Both runs end in SIGNOFF PASS. A figure marked model comes from the real-number model, whose parameters are characterised at the same corner from block runs with the extracted op-amp core.
 
 ## Ports of kc_channel
 
@@ -43,22 +43,26 @@ The sensor's row logic must keep the last 5 cycles (250 ns) of SHR and SHS free 
 
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -20 C), ff_cold (3.6 V, -20 C) and ff_hot (3.0 V, 85 C), with wcs passives at ss and bcs at ff, and VDDD at 1.2, 1.08 or 1.32 V.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Settling to 1 mV (us) | at most 1.5 | 0.382 | 0.467 | 0.404 | 0.315 | 0.367 |
-| Open-loop DC gain, worst of 0.88, 1.70, 2.52 V out (dB) | at least 66 | 78.46 | 72.09 | 75.87 | 79.05 | 72.17 |
-| Phase margin, CDS loop (deg) | at least 55 | 103.6 | 101.9 | 107.6 | 104.4 | 99.4 |
-| Phase margin, reset loop (deg) | at least 45 | 99.8 | 98.2 | 106.0 | 98.5 | 89.5 |
-| Supply rejection at 1 MHz (dB) | at least 25 | 43.1 | 44.0 | 43.9 | 42.0 | 42.0 |
-| Noise after CDS (uV rms) | at most 200 | 118.6 | 128.9 | 108.2 | 110.6 | 134.1 |
-| Channel CDS gain | 3.92 to 4.08 | 3.9985 | 3.9985 | 3.9987 | 3.9986 | 3.9986 |
-| Largest fit residual of the channel (mV) | | 0.21 | 0.18 | 0.18 | 0.24 | 0.20 |
-| Largest gate-oxide voltage (V) | at most 3.3 | 2.88 | 2.71 | 2.64 | 3.08 | 2.57 |
-| Pedestal, larger of 0.9 and 2.5 V (mV) | at most 0.5 | 0.153 | 0.196 | 0.199 | 0.097 | 0.277 |
-| Level shifter delay (ns) | at most 10 | 2.56 | 4.70 | 3.85 | 1.59 | 2.99 |
-| Signal sample with the transfer gate falling at cycle 84 (mV from final) | at most 1 | 0.119 | 0.238 | 0.141 | 0.057 | 0.119 |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | From |
+|---|---|---|---|---|---|---|---|
+| Settling to 1 mV (us) | at most 1.5 | 0.382 | 0.467 | 0.404 | 0.315 | 0.367 | extracted |
+| Open-loop DC gain, worst of 0.88, 1.70, 2.52 V out (dB) | at least 66 | 78.46 | 72.09 | 75.87 | 79.05 | 72.17 | extracted |
+| Phase margin, CDS loop (deg) | at least 55 | 103.6 | 101.9 | 107.6 | 104.4 | 99.4 | extracted |
+| Phase margin, reset loop (deg) | at least 45 | 99.8 | 98.2 | 106.0 | 98.5 | 89.5 | extracted |
+| Supply rejection at 1 MHz (dB) | at least 25 | 43.1 | 44.0 | 43.9 | 42.0 | 42.0 | extracted |
+| Noise after CDS (uV rms) | at most 200 | 118.6 | 128.9 | 108.2 | 110.6 | 134.1 | extracted |
+| Channel CDS gain | 3.92 to 4.08 | 3.9985 | 3.9985 | 3.9987 | 3.9986 | 3.9986 | extracted |
+| Largest fit residual of the channel (mV) | | 0.21 | 0.18 | 0.18 | 0.24 | 0.20 | extracted |
+| Largest gate-oxide voltage (V) | at most 3.3 | 2.88 | 2.71 | 2.64 | 3.08 | 2.57 | extracted |
+| Pedestal, larger of 0.9 and 2.5 V (mV) | at most 0.5 | 0.153 | 0.196 | 0.199 | 0.097 | 0.277 | extracted |
+| Level shifter delay (ns) | at most 10 | 2.56 | 4.70 | 3.85 | 1.59 | 2.99 | schematic |
+| Signal sample with the transfer gate falling at cycle 84 (mV from final) | at most 1 | 0.119 | 0.238 | 0.141 | 0.057 | 0.119 | extracted |
+| Model against the channel's held samples, quiet supply (mV) | at most 2 | 0.107 | 0.094 | 0.095 | 0.145 | 0.115 | model and extracted |
+| CDS gain of the model over nine steps | 3.92 to 4.08 | 3.9983 | 3.9980 | 3.9984 | 3.9985 | 3.9981 | model |
 
-At tt alone: analog supply power 0.250 mW (limit 0.6 mW, two rows of the transient) and channel gain 3.9985 (limit 3.96 to 4.04). Over 30 fixed-seed mismatch samples at tt, the output offset sigma is 0.50 uV (limit 2 mV), and the reset level lies between -9.01 and +6.01 mV of vref at its mean plus and minus 3 sigma (limit 10 mV each side). At ss_cold with VDDA at 3.6 V, the level shifter's weakest case, its delay is 4.06 ns and its largest gate-oxide voltage 2.58 V. The stretch row, settling in 1 us, is met at every corner. The pedestal, reset-level, gate-oxide, late row-logic and level-shifter rows are the project's own. The sequencer's reset test in Icarus finds no unknown output.
+In the rows marked extracted, the op-amp core is extracted from its layout and the rest of the channel is schematic. The level shifter's bench holds no op-amp.
+
+At tt alone: analog supply power 0.250 mW (limit 0.6 mW, two rows of the transient) and channel gain 3.9985 (limit 3.96 to 4.04). Over 30 fixed-seed mismatch samples at tt, the output offset sigma is 0.50 uV (limit 2 mV), and the reset level lies between -9.01 and +6.01 mV of vref at its mean plus and minus 3 sigma (limit 10 mV each side). At ss_cold with VDDA at 3.6 V, the level shifter's weakest case, its delay is 4.06 ns and its largest gate-oxide voltage 2.58 V. The stretch row, settling in 1 us, is met at every corner. The pedestal, reset-level, gate-oxide, late row-logic and level-shifter rows are the project's own. The sequencer's reset test in Icarus finds no unknown output, and its self-checking testbench around the model finds no failure in 7375 checks. The sequencer routes with no violation in the stock OpenROAD flow, with a worst setup slack of 38.91 ns and hold slack of 0.338 ns at the slow Liberty corner, and 39.43 ns and 0.110 ns at the fast one, with a 5 % derate.
 
 Settling is measured on the hold from the midpoint of a 0.4 V pixel step to the last exit from a 1 mV band about the final value of a quiet reference run, with the row logic switching. The channel gain is the least-squares slope of the CDS output over five rows stepping 0 to 0.4 V, with the sequencer in d_cosim and a 20 mV ripple of 0.95 us period on VDDA. The open-loop gain is taken at output levels that widen the channel's 0.9 to 2.5 V range by 20 mV at each end, which covers the reset level's mean and 3 sigma (9.0 mV), its further shift at the worst corner without mismatch (0.3 mV at ss_cold) and half the ripple.
 
@@ -70,7 +74,13 @@ Below 1 kHz the amplify-phase curves show the loop benches' own DC path, 1 MH ac
 
 ![Channel transfer](channel_transfer.png)
 
-The plots are generated by `make plots` (doc/plots.py) from the same signoff run.
+![Transfer and INL of the model over 256 steps](linearity.png)
+
+The chart below gives every binding row of the specification at each corner against its limit. It is read from the run's spec/values.csv and the limits file.
+
+![Binding rows at each corner](corners.png)
+
+The settling, loop gain, transfer and corner plots are generated by `make plots` (doc/plots.py) from the same signoff run. The model's transfer and INL are generated by `make linearity` (model/linearity.py), as doc/linearity.md records.
 
 ## Crossings
 
@@ -117,17 +127,40 @@ The sample switch is one NMOS (1.25 um by 0.45 um) and one PMOS (3.5 um by 0.4 u
 
 ## Error budget
 
-The budget below shares the error of one CDS result among the four sources, pixel-referred, at the worst corner of each. The random terms add as root-sum-square against the 200 uV noise limit. The systematic terms are held by the channel gain rows.
+The table shares the error of one CDS result among its four sources, for a full 0.4 V pixel step and referred to the pixel, each at its own worst corner and from the run that measured it.
 
-| Source | Kind | Worst figure | From |
+| Source | Kind | Worst figure | Corner | Run |
+|---|---|---|---|---|
+| Hold kT/C, both samples | random | 26.2 uV rms | ff_hot | noise bench |
+| Op-amp noise, thermal 126.7 and flicker 35.1 uV rms | random | 131.5 uV rms | ff_hot | noise bench |
+| Finite op-amp gain | systematic, in proportion to the step | 297 uV (0.074 % of the step) | ff_hot | the model's characterisation in the model bench |
+| Supply ripple, 20 mV square on VDDA | deterministic, set by the ripple's phase at each sample | 79 uV | ff_hot | psrr bench, sampled error |
+
+The reset switch, the level shifters and the other devices add 0.6 uV rms more, so the random terms total 134.1 uV rms against the 200 uV limit. The finite-gain term is the integral of 1/T over the output's swing from 0.90 to 2.50 V, with the loop gain T characterised at 0.88, 1.70 and 2.52 V as the open-loop gain times the feedback factor (at ff_hot, 1407, 1661 and 807). It is 1.19 mV at the output. The channel's measured gain lies closer to 4 than this term alone gives (3.9978 at ss_hot and ff_hot, 0.055 % low), because the characterised capacitor ratio is 4.0002 to 4.0003 at those corners. With the random terms at one sigma and the other two added in full, one CDS result at the worst corner is within 0.51 mV of 4 times the pixel step, or 2.0 mV at the output.
+
+## Real-number model
+
+`kc_channel_model` (model/kc_channel_model.sv) stands in for the channel where a transistor run would be too long: the sequencer's testbench and the linearity record. It takes rst, smp, the column and VDDA, and gives the op-amp output and the held sample. Its parameters are written per corner by `python3 -m model.characterise` from four block runs (the open-loop op-amp at three levels, the feedback factor, a step of the CDS block and a held sample under ripple), never from the ramp that it is compared against. doc/model.md gives its equations, its parameters and how each is measured.
+
+The model bench runs the model and the transistor channel, both with the sequencer, over the same ramp of nine pixel steps on a quiet supply, and compares every held sample. The largest difference is 0.145 mV (ff_cold) against the 2 mV limit. Over 256 steps, the model's gain error is -0.038 % to -0.049 % and its INL at most 0.09 mV (doc/linearity.md).
+
+| Parameter at tt | Value | Parameter at tt | Value |
 |---|---|---|---|
-| Hold kT/C | random | 26.2 uV rms | noise bench, ff_hot |
-| Op-amp noise, thermal and flicker | random | 131.5 uV rms | noise bench, ff_hot |
-| Reset switch, shifters and other devices | random | 0.6 uV rms | noise bench, ff_hot |
-| Finite op-amp gain | gain error | at most 0.13 % of the signal (0.5 mV at a 0.4 V step) | 1/(A beta) with A of 72.09 dB at 2.52 V and beta of about 0.195 |
-| Supply ripple, 20 mV square | deterministic | 79 uV | psrr bench, sampled error at ff_hot |
+| Reset level | 0.8989 V | Settling time constant | 50.5 ns |
+| Capacitor ratio | 4.0001 | Slew, rising and falling | 18.6 and 19.8 V/us |
+| Loop gain at 0.88, 1.70, 2.52 V | 1665, 1971, 1669 | Hold time constant | 1.95 ns |
+| Pedestal at 0.90 and 2.50 V | -0.013 and +0.153 mV | Supply coupling into the sample | -0.0099 |
 
-The noise terms total 134.1 uV against 200 uV. The measured channel gain lies 0.03 % to 0.04 % under 4 at every corner with the 20 mV ripple on, inside the finite gain's bound, and the fit's largest residual is 0.24 mV (ff_cold).
+## Sequencer verification
+
+The self-checking testbench (benches/sequencer_bench.sv) drives kc_sequencer and the model with a pixel column that steps at cycle 57. It holds reset through power-up and releases it between clock edges, runs single rows, back-to-back rows of 0 to 0.4 V, a row whose start is dropped mid-row and one raised only in the last cycle, and asserts reset inside SHS. It checks that no output is unknown after reset, that rst and smp never overlap and stay a whole cycle apart, every window's length and order, busy, and each CDS result against 4 times the pixel step. The CDS allowance is derived from the parameter file (the gain error at the extreme loop gains, the pedestal difference and 0.5 mV for settling). The run at tt made 7375 checks over 10 rows with no failure. A separate reset test, without the model, counts unknown outputs.
+
+The sequencer goes through the stock OpenROAD flow of the ihp-sg13g2 platform with the slow and fast Liberty corners and a 5 % derate (doc/flow.md). It routes with no violation in a 97 um die, with 12 registers.
+
+| Figure | Slow (1.08 V, 125 C) | Fast (1.32 V, -40 C) |
+|---|---|---|
+| Worst setup slack (ns) | 38.91 | 39.43 |
+| Worst hold slack (ns) | 0.338 | 0.110 |
 
 ## Op-amp
 

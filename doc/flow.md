@@ -55,7 +55,7 @@ The measurement fails on a timing report that names another corner's Liberty fil
 
 ## Results
 
-The figures below come from `signoff sim signoff/kohl_column.toml flow --corner tt` at revision aaf7875, which took 60 s.
+The figures below come from `signoff sim signoff/kohl_column.toml flow --corner tt` at revision aaf7875, which took 60 s. The whole sign-off run at revision 7d92738 gave the same five figures.
 
 | Figure | Value | Limit |
 |---|---|---|

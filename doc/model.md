@@ -77,7 +77,7 @@ The figures below come from `signoff sim signoff/kohl_column.toml model --corner
 | ff_cold | 0.145 | signal, 0.15 V step | 0.133 | 3.9985 | 3.9983 | 157 s |
 | ff_hot | 0.115 | signal, 0.25 V step | 0.115 | 3.9981 | 3.9978 | 152 s |
 
-The model_gain bench, run at every corner by `make linearity` at revision a2cfbd4, gave 3.9980 (ss_hot) to 3.9985 (ff_cold). The reset samples agree within 0.012 mV at every corner. What remains in the signal samples is a bow of the transistor channel (its INL is 0.05 to 0.09 mV) that the model's linear pedestal and piecewise-linear loop gain do not carry.
+The whole sign-off run at revision 7d92738 gave the same figures to the digits shown, and its model_gain bench gave 3.9980 (ss_hot) to 3.9985 (ff_cold). The reset samples agree within 0.012 mV at every corner. What remains in the signal samples is a bow of the transistor channel (its INL is 0.05 to 0.09 mV) that the model's linear pedestal and piecewise-linear loop gain do not carry.
 
 ## Planted fault
 
