@@ -57,7 +57,7 @@ Size the op-amp and run the whole channel with its sequencer at tt:
 make channel
 ```
 
-This runs the sizer, which prints its predicted gain and unity-gain frequency against ngspice at every iteration, compiles the sequencer for d_cosim, runs its stock OpenROAD flow, draws the op-amp core (build/layout/kc_opamp.gds), and runs the channel bench. It prints the CDS gain, its intercept (`offset_mv`), the largest fit residual (`inl_mv`) and the largest gate-oxide voltage. `make size` writes the sized netlist to `cells/kc_opamp.spice`. `make flow` takes the sequencer through the stock OpenROAD flow into build/flow in about a minute, on two cores, and prints the router's violations and the worst setup and hold slack at the slow and fast Liberty corners ([doc/flow.md](doc/flow.md)). `make crossings` runs each block's shortest bench at the crossings of the ranges and records them in doc/crossings.md, `make linearity` records the model's linearity at every corner in doc/linearity.md, and `make plots` and `make layout-png` renew the datasheet's pictures.
+This runs the sizer, which prints its predicted gain and unity-gain frequency against ngspice at every iteration, compiles the sequencer for d_cosim, runs its stock OpenROAD flow, draws the op-amp core (build/layout/kc_opamp.gds), and runs the channel bench. It prints the CDS gain, its intercept (`offset_mv`), the largest fit residual (`inl_mv`) and the largest gate-oxide voltage. `make size` writes the sized netlist to `cells/kc_opamp.spice`, and `make sizer-record` reruns the sizer and keeps its whole output in doc/sizer_run.txt. `make flow` takes the sequencer through the stock OpenROAD flow into build/flow in about a minute, on two cores, and prints the router's violations and the worst setup and hold slack at the slow and fast Liberty corners ([doc/flow.md](doc/flow.md)). `make crossings` runs each block's shortest bench at the crossings of the ranges and records them in doc/crossings.md, `make linearity` records the model's linearity at every corner in doc/linearity.md, and `make plots` and `make layout-png` renew the datasheet's pictures.
 
 Run the tests and the sign-off:
 
