@@ -133,10 +133,10 @@ The table shares the error of one CDS result among its four sources, for a full 
 |---|---|---|---|---|
 | Hold kT/C, both samples | random | 26.2 uV rms | ff_hot | noise bench |
 | Op-amp noise, thermal 126.7 and flicker 35.1 uV rms | random | 131.5 uV rms | ff_hot | noise bench |
-| Finite op-amp gain | systematic, in proportion to the step | 297 uV (0.074 % of the step) | ff_hot | the model's characterisation in the model bench |
+| Finite op-amp gain | systematic, in proportion to the step | 297 uV (0.074 % of the step) | ff_hot | loop gains characterised by the model bench, through the model's gain equation |
 | Supply ripple, 20 mV square on VDDA | deterministic, set by the ripple's phase at each sample | 79 uV | ff_hot | psrr bench, sampled error |
 
-The reset switch, the level shifters and the other devices add 0.6 uV rms more, so the random terms total 134.1 uV rms against the 200 uV limit. The finite-gain term is the integral of 1/T over the output's swing from 0.90 to 2.50 V, with the loop gain T characterised at 0.88, 1.70 and 2.52 V as the open-loop gain times the feedback factor (at ff_hot, 1407, 1661 and 807). It is 1.19 mV at the output. The channel's measured gain lies closer to 4 than this term alone gives (3.9978 at ss_hot and ff_hot, 0.055 % low), because the characterised capacitor ratio is 4.0002 to 4.0003 at those corners. With the random terms at one sigma and the other two added in full, one CDS result at the worst corner is within 0.51 mV of 4 times the pixel step, or 2.0 mV at the output.
+The reset switch, the level shifters and the other devices add 0.6 uV rms more, so the random terms total 134.1 uV rms against the 200 uV limit. The finite-gain term is the integral of 1/T over the output's swing from 0.90 to 2.50 V, with the loop gain T characterised at 0.88, 1.70 and 2.52 V as the open-loop gain times the feedback factor (at ff_hot, 1407, 1661 and 807). It is 1.19 mV at the output. The transistor channel's gain over the model bench's quiet ramp lies closer to 4 than this term alone gives (3.9978 at ss_hot and ff_hot, 0.055 % low), because the characterised capacitor ratio is 4.0002 to 4.0003 at those corners. With the random terms at one sigma and the other two added in full, one CDS result at the worst corner is within 0.51 mV of 4 times the pixel step, or 2.0 mV at the output.
 
 ## Real-number model
 
