@@ -111,7 +111,7 @@ check: deps
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 clean:
 	rm -rf build
