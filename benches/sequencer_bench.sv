@@ -47,7 +47,7 @@ module sequencer_bench;
   logic rst_n = 1'bx;
   logic start = 1'bx;
   logic rst, shr, shs, smp, busy;
-  real  col = 0.0;
+  real  col = PIXEL_RESET_V;
   real  vdda = 0.0;
   real  out, hold;
 
@@ -142,57 +142,21 @@ module sequencer_bench;
     checks[kind]++;
   endtask
 
-  // Read the parameter file named by +model_params
-  // Leave the names that the tolerance does not use to the model, which rejects unknown ones.
-  task automatic read_parameters();
-    string path, line;
-    logic [8*32-1:0] name;
-    real value;
-    int file, fields;
-    bit [11:0] seen;
-
-    if (!$value$plusargs("model_params=%s", path))
-      $fatal(1, "sequencer_bench: no +model_params=PATH given");
-    file = $fopen(path, "r");
-    if (file == 0)
-      $fatal(1, "sequencer_bench: cannot open %s", path);
-    seen = '0;
-    while ($fgets(line, file) != 0) begin
-      if (line.len() < 2 || line[0] == "#" || line[0] == "\n")
-        continue;
-      fields = $sscanf(line, "%s = %f", name, value);
-      if (fields != 2)
-        $fatal(1, "sequencer_bench: %s: unreadable line: %s", path, line);
-      case (name)
-        "reset_level_v":     begin reset_level_v = value;     mark(seen, 0, path, name);  end
-        "ideal_gain":        begin ideal_gain = value;        mark(seen, 1, path, name);  end
-        "level_low_v":       begin level_low_v = value;       mark(seen, 2, path, name);  end
-        "level_high_v":      begin level_high_v = value;      mark(seen, 3, path, name);  end
-        "loop_gain_low":     begin loop_gain_low = value;     mark(seen, 4, path, name);  end
-        "loop_gain_mid":     begin loop_gain_mid = value;     mark(seen, 5, path, name);  end
-        "loop_gain_high":    begin loop_gain_high = value;    mark(seen, 6, path, name);  end
-        "level_dark_v":      begin level_dark_v = value;      mark(seen, 7, path, name);  end
-        "level_bright_v":    begin level_bright_v = value;    mark(seen, 8, path, name);  end
-        "pedestal_dark_v":   begin pedestal_dark_v = value;   mark(seen, 9, path, name);  end
-        "pedestal_bright_v": begin pedestal_bright_v = value; mark(seen, 10, path, name); end
-        "vdda_quiet_v":      begin vdda_quiet_v = value;      mark(seen, 11, path, name); end
-        default: ;
-      endcase
-    end
-    $fclose(file);
-    if (seen != '1)
-      $fatal(1, "sequencer_bench: %s: parameters missing (found mask %b)", path, seen);
-    if (loop_gain_low <= 0.0 || loop_gain_mid <= 0.0 || loop_gain_high <= 0.0 ||
-        !(level_low_v < level_high_v) || !(level_dark_v < level_bright_v))
-      $fatal(1, "sequencer_bench: %s: a loop gain or level order is not physical", path);
-    $display("sequencer_bench: tolerance parameters from %s", path);
-  endtask
-
-  task automatic mark(inout bit [11:0] seen, input int index, input string path,
-                      input logic [8*32-1:0] name);
-    if (seen[index])
-      $fatal(1, "sequencer_bench: %s: parameter %0s is repeated", path, name);
-    seen[index] = 1'b1;
+  // Take the tolerance's parameters from the model, which reads and checks the file
+  task automatic take_parameters();
+    reset_level_v = channel.reset_level_v;
+    ideal_gain = channel.ideal_gain;
+    level_low_v = channel.level_low_v;
+    level_high_v = channel.level_high_v;
+    loop_gain_low = channel.loop_gain_low;
+    loop_gain_mid = channel.loop_gain_mid;
+    loop_gain_high = channel.loop_gain_high;
+    level_dark_v = channel.level_dark_v;
+    level_bright_v = channel.level_bright_v;
+    pedestal_dark_v = channel.pedestal_dark_v;
+    pedestal_bright_v = channel.pedestal_bright_v;
+    vdda_quiet_v = channel.vdda_quiet_v;
+    $display("sequencer_bench: tolerance parameters taken from the model");
   endtask
 
   // CDS allowance
@@ -553,7 +517,8 @@ module sequencer_bench;
   endtask
 
   initial begin
-    read_parameters();
+    // Wait 100 ps, so that the model has read its parameter file at time 0
+    #0.1 take_parameters();
     vdda = vdda_quiet_v;
     for (real step = 0.0; step < 0.45; step += 0.1)
       $display("sequencer_bench: CDS allowance at %.1f V is %.3f mV (gain %.3f, pedestal %.3f, settling %.3f)",
@@ -561,8 +526,6 @@ module sequencer_bench;
                pedestal_allowance(step) * 1.0e3, SETTLING_ALLOWANCE_V * 1.0e3);
 
     // Power up in reset, start still unknown
-    // The column stays at 0 V until the first row, because the model's stored column starts at
-    // 0 V and any other level would pull its output far below ground while idle.
     $display("sequencer_bench: power-up in reset");
     #1 assert_reset("at power-up");
     wait_cycles(4);
