@@ -516,6 +516,13 @@ module sequencer_bench;
     $finish;
   endtask
 
+  // Raise start for one cycle
+  task automatic pulse_start();
+    start = 1'b1;
+    wait_cycles(1);
+    start = 1'b0;
+  endtask
+
   initial begin
     // Wait 100 ps, so that the model has read its parameter file at time 0
     #0.1 take_parameters();
@@ -539,9 +546,7 @@ module sequencer_bench;
     // Run one row from a one-cycle start pulse
     $display("sequencer_bench: one row from a one-cycle start pulse");
     plan_row(0.4, 1'b1);
-    start = 1'b1;
-    wait_cycles(1);
-    start = 1'b0;
+    pulse_start();
     wait_cycles(ROW_CYCLES + 20);
 
     // Drop start mid-row, then pulse it at cycle 70, which the row must ignore
@@ -551,9 +556,7 @@ module sequencer_bench;
     wait_cycles(51);
     start = 1'b0;
     wait_cycles(20);
-    start = 1'b1;
-    wait_cycles(1);
-    start = 1'b0;
+    pulse_start();
     wait_cycles(ROW_CYCLES - 71 + 20);
 
     // Run five rows back to back, dropping start in the fifth
@@ -569,22 +572,16 @@ module sequencer_bench;
     $display("sequencer_bench: start raised in the last cycle of a row");
     plan_row(0.3, 1'b1);
     plan_row(0.2, 1'b1);
-    start = 1'b1;
-    wait_cycles(1);
-    start = 1'b0;
+    pulse_start();
     wait_cycles(ROW_CYCLES - 1);
-    start = 1'b1;
-    wait_cycles(1);
-    start = 1'b0;
+    pulse_start();
     wait_cycles(ROW_CYCLES + 20);
 
     // Assert reset in SHS, hold it with start high, release it between edges
     $display("sequencer_bench: reset asserted at cycle 70 and released with start high");
     plan_row(0.3, 1'b0);
     plan_row(0.2, 1'b1);
-    start = 1'b1;
-    wait_cycles(1);
-    start = 1'b0;
+    pulse_start();
     wait_cycles(59);
     start = 1'b1;
     wait_cycles(11);

@@ -1,15 +1,13 @@
 # Model against the transistor channel
 
-import argparse
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from measure.channel import fit
-from measure.data import MeasureError, format_value, progress, read_entries
+from measure.data import MeasureError, progress, read_entries, run
 from model import characterise, spice
 
 MODEL = spice.ROOT / "model" / "kc_channel_model.sv"
@@ -166,40 +164,27 @@ def supply_volts():
         raise spice.SimulationError(f"SIGNOFF_VDD = {value} is not a number") from None
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m model.agreement",
-                                     description="Characterise the channel model at one corner and compare it with the transistors over a ramp.")
+def measure(folder, arguments):
+    header, netlist = spice.corner_inputs()
+    vdda = supply_volts()
+
+    # Characterise the blocks, then run the model over the ramp
+    parameters = folder / PARAMETER_FILE
+    characterise.characterise(folder / "characterise", parameters, header, netlist)
+    model = run_model(folder / "model", parameters, vdda)
+    if arguments.model_only:
+        return model_figures(model)
+    channel = run_channel(folder / "channel", header, netlist)
+    return compare(model, channel)
+
+
+def options(parser):
     parser.add_argument("--model-only", action="store_true", help="print the model's CDS figures and skip the transistor ramp")
-    arguments = parser.parse_args(argv)
 
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise spice.SimulationError("SIGNOFF_DIR is not set")
-        folder = Path(folder)
-        header, netlist = spice.corner_inputs()
-        vdda = supply_volts()
 
-        # Characterise the blocks, then run the model over the ramp
-        parameters = folder / PARAMETER_FILE
-        characterise.characterise(folder / "characterise", parameters, header, netlist)
-        model = run_model(folder / "model", parameters, vdda)
-        if arguments.model_only:
-            figures = model_figures(model)
-        else:
-            channel = run_channel(folder / "channel", header, netlist)
-            figures = compare(model, channel)
-    except (MeasureError, spice.SimulationError) as error:
-        print(f"model.agreement: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        if not np.isfinite(value):
-            print(f"model.agreement: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {format_value(value)}")
-    return 0
+def main(argv=None):
+    return run("model.agreement", "Characterise the channel model at one corner and compare it with the transistors over a ramp.",
+               measure, argv, options)
 
 
 if __name__ == "__main__":

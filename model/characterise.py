@@ -361,7 +361,7 @@ def main(argv=None):
             work = Path(folder) / "characterise"
         characterise(work, arguments.out, arguments.header, arguments.netlist, arguments.corner,
                      simulate_runs=not arguments.measure_only)
-    except (MeasureError, spice.SimulationError) as error:
+    except MeasureError as error:
         print(f"model.characterise: {error}", file=sys.stderr)
         return 1
     return 0

@@ -95,8 +95,7 @@ def write_plot(path, results):
     try:
         import matplotlib
     except ImportError:
-        progress("matplotlib is not installed, so no plot is drawn")
-        return False
+        raise MeasureError(f"{path}: matplotlib is not installed, so the plot cannot be drawn") from None
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
@@ -116,7 +115,6 @@ def write_plot(path, results):
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     progress(f"wrote {path}")
-    return True
 
 
 def main(argv=None):
@@ -134,9 +132,11 @@ def main(argv=None):
         if arguments.steps < 3:
             raise MeasureError("--steps must be at least 3")
         results = {corner: run_corner(arguments.runs, arguments.work, corner, arguments.steps) for corner in corners()}
-        plot = arguments.plot if arguments.plot and write_plot(arguments.plot, results) else None
+        plot = arguments.plot
+        if plot:
+            write_plot(plot, results)
         write_record(arguments.record, results, arguments.steps, arguments.command or [" ".join(sys.argv)], plot)
-    except (MeasureError, spice.SimulationError) as error:
+    except MeasureError as error:
         print(f"model.linearity: {error}", file=sys.stderr)
         return 1
     return 0

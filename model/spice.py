@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.data import MeasureError
 from sizer.spice import kit_root, spiceinit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,7 +19,7 @@ SETUP = "setup.spice"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 
 
-class SimulationError(Exception):
+class SimulationError(MeasureError):
     pass
 
 

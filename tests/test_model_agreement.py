@@ -106,3 +106,14 @@ def test_no_run_folder():
     assert result.returncode != 0
     assert "SIGNOFF_DIR is not set" in result.stderr
     assert result.stdout == ""
+
+
+def test_no_corner_inputs(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "model.agreement", "--model-only"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=60)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "SIGNOFF_HEADER or SIGNOFF_NETLIST is not set" in result.stderr
+    assert result.stdout == ""
