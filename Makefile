@@ -82,7 +82,7 @@ crossings: all
 	sh benches/crossings.sh
 
 # the model's linearity over 256 steps at every corner, each from a fresh characterisation, outside
-# CI; writes doc/linearity.md and doc/linearity.png, failures too
+# CI; writes doc/linearity.md and doc/linearity.png (needs matplotlib), failures too
 LINEARITY_RUNS := build/linearity/runs
 LINEARITY_SIM := $(SIGNOFF) sim $(CONFIG) model_gain -j 3 --out $(LINEARITY_RUNS)
 LINEARITY_RECORD := $(PYTHON) -m model.linearity $(LINEARITY_RUNS) --steps 256 --work build/linearity/model \
