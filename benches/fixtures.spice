@@ -58,16 +58,29 @@ cselect select col 10f
 ctransfer transfer col 10f
 .ends bench_pixel
 
+* The gain code as kc_channel's feedback enables, through the kit's buffer as the phases are:
+* gain 4 uses Cf0 and Cf1, gain 8 Cf0 alone, gain 2 every unit
+.subckt bench_gain en_cf1 en_cf2 vddd vss gain=4
+ven1 en1_in vss {gain < 6 ? vdig : 0}
+ven2 en2_in vss {gain < 3 ? vdig : 0}
+xbuf_en1 en_cf1 en1_in vddd vss sg13g2_buf_2
+xbuf_en2 en_cf2 en2_in vddd vss sg13g2_buf_2
+.ends bench_gain
+
 * The capacitor network, switches and shifters of kc_channel with the phases held, for the
 * small-signal benches that reach the op-amp's inverting input themselves. reset and sample
 * are the logic levels (0 or 1) of rst and smp.
-.subckt bench_held_network col sum out hold vdda vddd vss reset=0 sample=1
+.subckt bench_held_network col sum out hold vdda vddd vss reset=0 sample=1 gain=4
 vrst rst_in vss {reset*vdig}
 vsmp smp_in vss {sample*vdig}
 xbuf_rst rst rst_in vddd vss sg13g2_buf_2
 xbuf_smp smp smp_in vddd vss sg13g2_buf_2
+xgain en_cf1 en_cf2 vddd vss bench_gain gain={gain}
 xlsr rst vddd vdda vss phi_rst phi_rst_b kc_level_shifter
 xlss smp vddd vdda vss phi_smp phi_smp_b kc_level_shifter
-xcds col sum out hold phi_rst phi_rst_b phi_smp phi_smp_b vdda vss kc_cds
+xlsg1 en_cf1 vddd vdda vss phi_cf1 phi_cf1_b kc_level_shifter
+xlsg2 en_cf2 vddd vdda vss phi_cf2 phi_cf2_b kc_level_shifter
+xcds col sum out hold phi_rst phi_rst_b phi_smp phi_smp_b phi_cf1 phi_cf1_b phi_cf2 phi_cf2_b
++ vdda vss kc_cds
 xhold hold vss bench_hold
 .ends bench_held_network

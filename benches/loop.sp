@@ -3,6 +3,7 @@ Loop gain at the CDS feedback factor
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.param gain=4
 .param vinj=1 iinj=0
 
 vdda vdda 0 {vdd}
@@ -12,7 +13,7 @@ ibias ibias 0 10u
 xpixel col 0 0 bench_pixel start=1
 
 * amplify phase: reset switch open, sample switch closed onto the 1 pF hold
-xnetwork col ret out hold vdda vddd 0 bench_held_network reset=0 sample=1
+xnetwork col ret out hold vdda vddd 0 bench_held_network reset=0 sample=1 gain={gain}
 
 * bench-only DC path across the open reset switch, resonant with Cf near 225 Hz
 lpath ret out 1e6

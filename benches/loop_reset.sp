@@ -3,6 +3,7 @@ Loop gain in the reset phase
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.param gain=4
 .param vinj=1 iinj=0
 
 vdda vdda 0 {vdd}
@@ -12,7 +13,7 @@ ibias ibias 0 10u
 xpixel col 0 0 bench_pixel start=1
 
 * reset phase: reset switch closed, sample switch open, Cs and the column as the load
-xnetwork col ret out hold vdda vddd 0 bench_held_network reset=1 sample=0
+xnetwork col ret out hold vdda vddd 0 bench_held_network reset=1 sample=0 gain={gain}
 
 * loop broken at the op-amp input for double injection
 vprobe fwd ret dc 0 ac {vinj}

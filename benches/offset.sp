@@ -3,6 +3,7 @@ Output offset, reset sample minus signal sample
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.param gain=4
 .param start=2u tclk=50n row=5u tolerance=1e-4
 .csparam start={start}
 .csparam tclk={tclk}
@@ -16,7 +17,8 @@ xbias ibias 0 bench_bias
 * two rows, so the next row's reset edge lands in the signal-conversion window
 xphases rst smp vddd 0 bench_phases start={start} rows=2 row={row}
 xpixel col 0 0 bench_pixel start={start} rows=2 step=0 row={row}
-xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
+xgain en_cf1 en_cf2 vddd 0 bench_gain gain={gain}
+xdut vdda vddd 0 ibias vref col hold rst smp en_cf1 en_cf2 kc_channel
 xhold hold 0 bench_hold
 
 .options method=gear reltol=1e-4

@@ -3,6 +3,7 @@ Pedestal of the sample switch at the dark and the bright level
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.param gain=4
 .param start=2u tclk=50n row=5u
 .csparam start={start}
 .csparam tclk={tclk}
@@ -16,7 +17,8 @@ xbias ibias 0 bench_bias
 * bright sample is still being converted
 xphases rst smp vddd 0 bench_phases start={start} rows=2 row={row}
 xpixel col 0 0 bench_pixel start={start} rows=2 step=0.4 row={row}
-xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
+xgain en_cf1 en_cf2 vddd 0 bench_gain gain={gain}
+xdut vdda vddd 0 ibias vref col hold rst smp en_cf1 en_cf2 kc_channel
 xhold hold 0 bench_hold
 
 .options method=gear reltol=1e-4

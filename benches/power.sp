@@ -3,13 +3,17 @@ Analog supply power over two rows
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* feedback setting: 2, 4 or 8
+.param gain=4
+
 vdda vdda 0 pwl(0 0 1u {vdd})
 vddd vddd 0 pwl(0 0 1u {vdig})
 xvref vref 0 bench_vref
 xbias ibias 0 bench_bias
 xphases rst smp vddd 0 bench_phases start=2u rows=2
 xpixel col 0 0 bench_pixel start=2u rows=2 step=0.4
-xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
+xgain en_cf1 en_cf2 vddd 0 bench_gain gain={gain}
+xdut vdda vddd 0 ibias vref col hold rst smp en_cf1 en_cf2 kc_channel
 xhold hold 0 bench_hold
 
 .options method=gear reltol=1e-4

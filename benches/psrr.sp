@@ -3,6 +3,7 @@ Analog-supply rejection at 1 MHz
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.param gain=4
 .param start=2u tclk=50n amplitude=10m period=1u
 .param rows=1 row=20u shs_cycles=300 step=0 rowlogic=0 ripple=1 ripple_start=6u
 .csparam start={start}
@@ -15,7 +16,8 @@ xvref vref 0 bench_vref
 xbias ibias 0 bench_bias
 xphases rst smp vddd 0 bench_phases start={start} rows={rows} shs_cycles={shs_cycles} row={row}
 xpixel col 0 0 bench_pixel start={start} rows={rows} step={step} rowlogic={rowlogic} row={row}
-xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
+xgain en_cf1 en_cf2 vddd 0 bench_gain gain={gain}
+xdut vdda vddd 0 ibias vref col hold rst smp en_cf1 en_cf2 kc_channel
 xhold hold 0 bench_hold
 
 * 20 mV square ripple of 1 MHz with 1 ns edges, switched on by ripple; it sits at its low

@@ -3,6 +3,7 @@ Settling of the 1.6 V output step
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.param gain=4
 .param start=2u tclk=50n
 .csparam start={start}
 .csparam tclk={tclk}
@@ -14,7 +15,8 @@ xbias ibias 0 bench_bias
 xphases rst smp vddd 0 bench_phases start={start} shs_cycles={shs_cycles} row={row}
 xpixel col 0 0 bench_pixel start={start} step=0.4 rowlogic={rowlogic} row={row}
 + transfer_cycles={transfer_cycles}
-xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
+xgain en_cf1 en_cf2 vddd 0 bench_gain gain={gain}
+xdut vdda vddd 0 ibias vref col hold rst smp en_cf1 en_cf2 kc_channel
 xhold hold 0 bench_hold
 
 .options method=gear reltol=1e-4

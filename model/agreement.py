@@ -14,6 +14,7 @@ MODEL = spice.ROOT / "model" / "kc_channel_model.sv"
 RAMP_BENCH = spice.ROOT / "model" / "kc_model_ramp.sv"
 RAMP_DECK = spice.DECKS / "ramp.sp"
 PARAMETER_FILE = "kc_channel_model.params"
+SEQUENCER_NAME = "kc_sequencer.vvp"
 
 # Ramp of the agreement run, in the row timing of the channel bench
 STEPS = 9
@@ -131,7 +132,8 @@ def ramp_deck(sequencer, steps=STEPS, full_scale=FULL_SCALE):
     stop = START + len(rows) * ROW + STOP_AFTER
     text = RAMP_DECK.read_text()
     replacements = {
-        "@SEQUENCER@": str(Path(sequencer).resolve()),
+        "@SEQUENCER@": sequencer,
+        "@NEED@": str(spice.ROOT / "benches" / "need.sh"),
         "@STEPS@": "\n".join(points),
         "@ROWS@": str(len(rows) + 1),
         "@STOP@": f"{stop * 1e9:.0f}n",
@@ -148,8 +150,11 @@ def ramp_deck(sequencer, steps=STEPS, full_scale=FULL_SCALE):
 def run_channel(folder, header, netlist, steps=STEPS, full_scale=FULL_SCALE):
     """Simulate the transistor channel with its sequencer through d_cosim over the ramp."""
     folder = Path(folder)
-    sequencer = spice.compile_verilog(folder / "kc_sequencer.vvp", "kc_sequencer", [spice.SEQUENCER])
-    deck = spice.prepare_deck(RAMP_DECK, ramp_deck(sequencer, steps, full_scale))
+
+    # ngspice lowercases the model's path, so the sequencer sits in the run folder under a
+    # lowercase name and the deck names it relative to that folder
+    spice.compile_verilog(folder / "ramp" / SEQUENCER_NAME, "kc_sequencer", [spice.SEQUENCER])
+    deck = spice.prepare_deck(RAMP_DECK, ramp_deck(SEQUENCER_NAME, steps, full_scale))
     spice.simulate(folder / "ramp", "ramp", deck, header, netlist)
     return read_ramp(folder / "ramp" / "ramp.txt")
 

@@ -10,14 +10,17 @@ module kc_sequencer #(
   parameter int RESET_CONVERT_CYCLES = 12,
   parameter int SHS_CYCLES           = 34
 ) (
-  input  logic clk,
-  input  logic rst_n,
-  input  logic start,
-  output logic rst,
-  output logic shr,
-  output logic shs,
-  output logic smp,
-  output logic busy
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       start,
+  input  logic [1:0] gain,
+  output logic       rst,
+  output logic       shr,
+  output logic       shs,
+  output logic       smp,
+  output logic       busy,
+  output logic       en_cf1,
+  output logic       en_cf2
 );
 
   // Derive the phase boundaries
@@ -56,6 +59,8 @@ module kc_sequencer #(
   logic                  next_busy;
   logic                  next_shr;
   logic                  next_shs;
+  logic                  row_begins;
+  logic [1:0]            code;
 
   // Advance the cycle counter
   always_comb begin
@@ -68,26 +73,50 @@ module kc_sequencer #(
     end
   end
 
+  // A row begins where start is sampled and found high
+  assign row_begins = next_busy && next_cycle == '0;
+
   // Decode the next cycle
   assign next_shr = next_busy && next_cycle >= SHR_BEGIN && next_cycle < SHR_END;
   assign next_shs = next_busy && next_cycle >= SHS_BEGIN && next_cycle < SHS_END;
 
   // Register every output
+  // RST stays high while no row runs, so the summing node is parked at the output and never floats.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycle <= '0;
       busy  <= 1'b0;
-      rst   <= 1'b0;
+      rst   <= 1'b1;
       shr   <= 1'b0;
       shs   <= 1'b0;
       smp   <= 1'b0;
     end else begin
       cycle <= next_cycle;
       busy  <= next_busy;
-      rst   <= next_busy && next_cycle < RESET_CYCLES;
+      rst   <= !next_busy || next_cycle < RESET_CYCLES;
       shr   <= next_shr;
       shs   <= next_shs;
       smp   <= next_shr || next_shs;
+    end
+  end
+
+  // Take the gain code with start, and switch the feedback units at cycle 0, inside RST
+  // Code 00 and the unused 11 give 4 (Cf0 and Cf1), 01 gives 8 (Cf0), 10 gives 2 (every unit).
+  always_comb begin
+    case (gain)
+      2'b01:   code = 2'b00;
+      2'b10:   code = 2'b11;
+      default: code = 2'b01;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en_cf1 <= 1'b1;
+      en_cf2 <= 1'b0;
+    end else if (row_begins) begin
+      en_cf1 <= code[0];
+      en_cf2 <= code[1];
     end
   end
 

@@ -20,8 +20,10 @@ CLOCK_PERIOD_NS = 50.0
 ROW_START_NS = 100.0
 BRIDGE_DELAY_NS = 1.0
 PATH_DELAY_NS = 2.0 * BRIDGE_DELAY_NS
+# RST is high while no row runs, so the deck times its first rise after the first row began,
+# which begins the second row.
 SMOKE_EDGE_CYCLES = {
-    "rst_rise_ns": 0,
+    "rst_rise_ns": 100,
     "rst_fall_ns": 10,
     "smp_rise_ns": 11,
     "smp_fall_ns": 43,
@@ -93,21 +95,30 @@ def test_bad_parameters_fail_elaboration(tmp_path, overrides, message):
     assert message in output, output
 
 
-def test_cosim_smoke(tmp_path):
-    compiled = tmp_path / "kc_sequencer.vvp"
-    build = run([tool("iverilog"), "-g2012", "-s", "kc_sequencer", "-o", compiled, RTL], ROOT, "iverilog")
-    assert build.returncode == 0, build.stdout + build.stderr
-
-    # Point the deck at the compiled model
+def smoke_folder(tmp_path, with_sequencer):
+    """A run folder whose name has capitals, as a user's checkout may, holding the smoke deck
+    and, unless told otherwise, the compiled sequencer at the deck's relative path."""
+    folder = tmp_path / "Column Runs" / "CoSim"
+    compiled = folder / DECK_VVP_PATH
+    compiled.parent.mkdir(parents=True)
+    if with_sequencer:
+        build = run([tool("iverilog"), "-g2012", "-s", "kc_sequencer", "-o", compiled, RTL], ROOT, "iverilog")
+        assert build.returncode == 0, build.stdout + build.stderr
     deck_text = SMOKE_DECK.read_text()
     assert f'sim_args=["{DECK_VVP_PATH}"]' in deck_text, "smoke deck no longer names the compiled model path"
-    deck = tmp_path / "cosim_smoke.sp"
-    deck.write_text(deck_text.replace(DECK_VVP_PATH, str(compiled)))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "cosim_smoke.sp").write_text(deck_text)
+    (folder / "benches").mkdir()
+    shutil.copy(ROOT / "benches" / "need.sh", folder / "benches" / "need.sh")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return folder
 
-    simulation = run([tool("ngspice"), "-b", deck], tmp_path, "ngspice")
+
+def test_cosim_smoke(tmp_path):
+    folder = smoke_folder(tmp_path, with_sequencer=True)
+    simulation = run([tool("ngspice"), "-b", "cosim_smoke.sp"], folder, "ngspice")
     print(simulation.stdout)
     assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+    assert "Unable to open" not in simulation.stdout + simulation.stderr
 
     # Compare the printed edges with the row table
     printed = dict(re.findall(r"^(\w+_ns)\s*=\s*(\S+)", simulation.stdout, re.MULTILINE))
@@ -117,6 +128,14 @@ def test_cosim_smoke(tmp_path):
         expected = ROW_START_NS + cycle * CLOCK_PERIOD_NS + PATH_DELAY_NS
         print(f"{name} = {measured:.3f}, expected {expected:.3f} +- {BRIDGE_DELAY_NS}", flush=True)
         assert abs(measured - expected) <= BRIDGE_DELAY_NS, f"{name} = {measured}, expected {expected}"
+
+
+def test_cosim_smoke_fails_without_sequencer(tmp_path):
+    folder = smoke_folder(tmp_path, with_sequencer=False)
+    simulation = run([tool("ngspice"), "-b", "cosim_smoke.sp"], folder, "ngspice")
+    print(simulation.stdout)
+    assert simulation.returncode != 0, "the smoke deck ran to its end with no sequencer loaded"
+    assert f"no {DECK_VVP_PATH}" in simulation.stdout + simulation.stderr
 
 
 def driver_of(module, bit):

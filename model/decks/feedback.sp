@@ -1,6 +1,9 @@
 Feedback factor of the CDS network in the amplify phase
 .include setup.spice
 
+* feedback setting: 2, 4 or 8
+.param gain=4
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
 xvref vref 0 bench_vref
@@ -8,7 +11,7 @@ ibias ibias 0 10u
 xpixel col 0 0 bench_pixel start=1
 
 * amplify phase: reset switch open, sample switch closed onto the 1 pF hold
-xnetwork col ret out hold vdda vddd 0 bench_held_network reset=0 sample=1
+xnetwork col ret out hold vdda vddd 0 bench_held_network reset=0 sample=1 gain={gain}
 
 * bench-only DC path across the open reset switch, resonant with Cf near 225 Hz
 lpath ret out 1e6

@@ -1,6 +1,7 @@
 Supply coupling into the held sample at the bright level
 .include setup.spice
 
+.param gain=4
 .param start=2u tclk=50n amplitude=10m period=2u ripple_start=5.5u periods=2
 .csparam start={start}
 .csparam amplitude={amplitude}
@@ -18,7 +19,8 @@ xbias ibias 0 bench_bias
 xphases rst smp vddd 0 bench_phases start={start} shs_cycles=200 row=20u
 xpixel col 0 0 bench_pixel start={start} step=0.4 rowlogic=0 row=20u
 vripple vdda quiet pulse({-amplitude} {amplitude} {ripple_start} 1n 1n {period/2 - 1n} {period})
-xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
+xgain en_cf1 en_cf2 vddd 0 bench_gain gain={gain}
+xdut vdda vddd 0 ibias vref col hold rst smp en_cf1 en_cf2 kc_channel
 xhold hold 0 bench_hold
 
 .options method=gear reltol=1e-4

@@ -1,6 +1,7 @@
 Step response, reset, hold and pedestals of the CDS block
 .include setup.spice
 
+.param gain=4
 .param start=2u tclk=50n row=5u
 .csparam start={start}
 .csparam tclk={tclk}
@@ -22,7 +23,8 @@ vsteps steps 0 pwl(
 + 7.65u 0 7.67u -0.4
 + 8.40u -0.4 8.42u 0)
 xpixel col steps 0 bench_pixel start={start} rows=2 step=0 rowlogic=0 row={row}
-xdut vdda vddd 0 ibias vref col hold rst smp kc_channel
+xgain en_cf1 en_cf2 vddd 0 bench_gain gain={gain}
+xdut vdda vddd 0 ibias vref col hold rst smp en_cf1 en_cf2 kc_channel
 xhold hold 0 bench_hold
 
 .options method=gear reltol=1e-4

@@ -13,8 +13,8 @@ aclock [clk_a rst_n_a start_a] [clk rst_n start] to_digital
 .model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=1n fall_delay=1n
 
 * Run the sequencer
-* The path is relative to the directory ngspice runs in (the project root).
-* The tests write a copy of this deck with an absolute path in its place.
+* The path is relative to the folder that ngspice runs in, and lowercase, because ngspice
+* lowercases the model's strings.
 aseq [clk rst_n start] [rst shr shs smp busy] seq
 .model seq d_cosim simulation="ivlng" delay=1n sim_args=["build/rtl/kc_sequencer.vvp"]
 
@@ -24,8 +24,22 @@ aphase [rst shr shs smp busy] [rst_a shr_a shs_a smp_a busy_a] to_analog
 
 .control
 set num_threads=1
+
+* Stop here if the sequencer is missing, because Icarus can hang on a file that it cannot open
+shell sh benches/need.sh build/rtl/kc_sequencer.vvp
 save rst_a shr_a shs_a smp_a busy_a
 tran 0.5n 5.2u
+
+* Stop unless the sequencer moved both phases, because a d_cosim whose model does not load
+* runs on with no events
+let smp_highest = -1
+let rst_lowest = 9
+meas tran smp_highest max v(smp_a) from=100n
+meas tran rst_lowest min v(rst_a) from=100n
+if smp_highest < 1.0 | rst_lowest > 0.2
+  echo "error: the sequencer moved no phase output, smp peaks at $&smp_highest V and rst falls to $&rst_lowest V"
+  quit 1
+end
 
 * Preset every figure so a failed measurement reads as -1
 let rst_rise = -1
@@ -36,7 +50,7 @@ let shs_rise = -1
 let shs_fall = -1
 
 * Measure the first edges
-meas tran rst_rise when v(rst_a)=0.6 rise=1
+meas tran rst_rise when v(rst_a)=0.6 rise=1 td=200n
 meas tran rst_fall when v(rst_a)=0.6 fall=1
 meas tran smp_rise when v(smp_a)=0.6 rise=1
 meas tran smp_fall when v(smp_a)=0.6 fall=1
