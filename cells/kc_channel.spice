@@ -4,6 +4,7 @@
 .include kc_sample_switch.spice
 .include kc_level_shifter.spice
 .include kc_gain_switch.spice
+.include kc_standby_clamp.spice
 
 * Capacitor network and switches around the op-amp. Benches that break the loop at the
 * op-amp input instantiate this and kc_opamp themselves, so the network is written once.
@@ -61,6 +62,7 @@ xlsr rst vddd vdda vss phi_rst phi_rst_b kc_level_shifter
 xlss smp vddd vdda vss phi_smp phi_smp_b kc_level_shifter
 xlsg1 en_cf1 vddd vdda vss phi_cf1 phi_cf1_b kc_level_shifter
 xlsg2 en_cf2 vddd vdda vss phi_cf2 phi_cf2_b kc_level_shifter
+xclamp out sum vref vdda vddd vss kc_standby_clamp
 
 * wire estimates for the phase lines and vref, 0.1 fF per um of route
 cwire_phi_rst phi_rst vss 10f
