@@ -19,8 +19,8 @@ set_load 0.01 [all_outputs]
 # Budget the ports against the mean clock arrival at the registers
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set inputs [get_ports {rst_n start}]
-set outputs [get_ports {rst shr shs smp busy}]
+set inputs [get_ports {rst_n start gain[*]}]
+set outputs [get_ports {rst shr shs smp busy en_cf1 en_cf2}]
 set_input_delay {*}$outside -max 10 $inputs
 set_input_delay {*}$outside -min 1 $inputs
 set_output_delay {*}$outside -max 10 $outputs

@@ -13,6 +13,7 @@ read_spef $::env(TIMING_SPEF)
 
 # Report the paths and the worst slacks
 puts "Liberty $::env(TIMING_LIBERTY)"
+puts "SPEF $::env(TIMING_SPEF)"
 check_setup -verbose -unconstrained_endpoints -no_clock -no_input_delay -no_output_delay -generated_clocks -loops
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
