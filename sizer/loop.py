@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist, opamp, spice
+from . import netlist, network, opamp, spice
 from .devices import MOS, VARIABLES
 from .gp import Infeasible, SolverFailure, least_violation, solve
 
@@ -40,6 +40,7 @@ class Result:
     reasons: dict      # device -> its binding constraints
     cost: float        # objective without the proximal term
     iterations: int
+    supply: dict       # corner -> supply current of a column in A, bias diode included
 
 
 def load_targets(path):
@@ -52,7 +53,8 @@ def load_targets(path):
         conditions = spice.Conditions(corners=corners, **common)
         conditions.corner(conditions.objective)
         targets = dict(data["targets"])
-    except (KeyError, TypeError) as error:
+        targets["settings"] = network.settings(data.get("setting", []), targets["sample_cap"])
+    except (KeyError, TypeError, ValueError) as error:
         raise SizingError(f"{path}: malformed targets ({error})") from None
     missing = [name for name in VARIABLES if name not in targets.get("bounds", {})]
     missing += [f"aim.{name}" for name in ("gain_db", "ratio", "margin_v") if name not in targets.get("aim", {})]
@@ -110,7 +112,6 @@ def refit_all(point, operating_points, conditions):
 def check(operating_points, targets, conditions):
     """Every target against ngspice at every corner and level: (rows to print, misses)."""
     rows, misses = [], []
-    wires = targets["wire_out"]
     for corner in conditions.corners:
         op = operating_points[corner.name]
         cc = op.probes["cc"]
@@ -132,23 +133,57 @@ def check(operating_points, targets, conditions):
                     misses.append(f"saturation margin of {name} at {level} V, {corner.name}: "
                                   f"{1e3 * value:.0f} mV against {1e3 * targets['margin_v']:.0f} mV")
 
-        # gain-bandwidth and slew from the op point's gm, currents and the output node's capacitance
+        # gain-bandwidth, slew and settling from the op point's gm, currents and capacitances
         level = spice.middle(conditions.levels)
-        values = {name: op.devices[(level, name)] for name in ("m2", "m5", "m6", "m7")}
+        values = {name: op.devices[(level, name)] for name in ("m1", "m2", "m5", "m6", "m7", "m8")}
         gbw = values["m2"]["gm"] / (2 * math.pi * cc)
         tail = abs(values["m5"]["ids"])
         second = abs(values["m7"]["ids"])
-        output = (targets["load_amplify"] + abs(values["m6"]["cdd"]) + abs(values["m7"]["cdd"])
-                  + wires + cc * targets["mim_bottom_share"])
-        slew = min(tail / cc, second / (output + cc)) / 1e6
-        rows.append(f"  {corner.name:8s} gm1/Cc {gbw / 1e6:6.2f} MHz  slew {slew:5.1f} V/us "
-                    f"(first stage {tail / cc / 1e6:5.1f}, second {second / (output + cc) / 1e6:5.1f})")
+        bias = abs(values["m8"]["ids"])
+        rows.append(f"  {corner.name:8s} gm1/Cc {gbw / 1e6:6.2f} MHz  supply {1e6 * (bias + tail + second):5.1f} uA "
+                    f"(bias {1e6 * bias:4.1f}, tail {1e6 * tail:4.1f}, second stage {1e6 * second:4.1f})")
         if gbw < targets["gbw_hz"]:
             misses.append(f"gain-bandwidth gm1/Cc at {corner.name}: {gbw / 1e6:.2f} MHz "
                           f"against {targets['gbw_hz'] / 1e6:g} MHz")
-        if slew < targets["slew_v_per_us"]:
-            misses.append(f"slew at {corner.name}: {slew:.1f} V/us against {targets['slew_v_per_us']} V/us")
+        for setting, time, slew, error in settling(values, cc, op.gain_db, targets):
+            rows.append(f"  {corner.name:8s} {setting.name:6s} feedback {time['beta']:.3f}  slew {slew:5.1f} V/us  "
+                        f"settling {1e9 * time['total']:4.0f} ns (slew {1e9 * time['slew']:3.0f}, linear "
+                        f"{1e9 * time['linear']:3.0f})  gain error {100 * error:.3f} %")
+            if setting == network.slowest(targets["settings"]):
+                if time["total"] > targets["settle_s"]:
+                    misses.append(f"settling of {setting.name} at {corner.name}: {1e9 * time['total']:.0f} ns "
+                                  f"against {1e9 * targets['settle_s']:.0f} ns")
+                if error > targets["gain_error"]:
+                    misses.append(f"finite-gain error of {setting.name} at {corner.name}: {100 * error:.3f} % "
+                                  f"against {100 * targets['gain_error']:g} %")
     return rows, misses
+
+
+def supply_current(operating_points, conditions):
+    """Current from vdda at the middle level: the bias diode, the tail and the second stage."""
+    level = spice.middle(conditions.levels)
+    return {name: sum(abs(op.devices[(level, device)]["ids"]) for device in ("m8", "m5", "m7"))
+            for name, op in operating_points.items()}
+
+
+def settling(values, cc, gain_db, targets):
+    """Each setting's settling bound and finite-gain error from one corner's middle-level
+    operating point: (setting, times, slew rate in V/us, error) rows."""
+    input_cap = abs(values["m1"]["cgg"])
+    tail, second = abs(values["m5"]["ids"]), abs(values["m7"]["ids"])
+    worst_gain = 10 ** (min(gain_db.values()) / 20)
+    found = []
+    for setting in targets["settings"]:
+        beta = network.feedback_factor(targets, setting, input_cap)
+        output = (network.amplify_load(targets, setting, input_cap) + abs(values["m6"]["cdd"])
+                  + abs(values["m7"]["cdd"]) + targets["wire_out"] + cc * targets["mim_bottom_share"])
+        slew = min(tail / cc, second / (output + cc))
+        tau = cc / (beta * values["m2"]["gm"])
+        total = network.settling_bound(targets["step_v"], targets["settle_error_v"], slew, tau)
+        slewing = targets["step_v"] / slew
+        times = {"beta": beta, "total": total, "slew": slewing, "linear": total - slewing}
+        found.append((setting, times, slew / 1e6, 1 / (worst_gain * beta)))
+    return found
 
 
 def prediction_error(predictions, operating_points):
@@ -272,7 +307,8 @@ def size(conditions, targets, simulate, log=print, start=None):
             for row in rows:
                 log(row)
             cost = opamp.objective_cost(models[conditions.objective], targets)(drawn)
-            return Result(drawn, opamp.binding(solution, program), cost, iteration)
+            return Result(drawn, opamp.binding(solution, program), cost, iteration,
+                          supply_current(operating_points, conditions))
 
     missed = ("\nngspice misses at the last point:\n  " + "\n  ".join(misses)) if misses else ""
     raise SizingError(
@@ -317,6 +353,9 @@ def main(arguments):
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(netlist.write(result.point, result.reasons, command))
     print(f"converged: {show(result.point)}")
-    print(f"objective {result.cost:.4g} (gate area in um2 plus current in uA at {conditions.objective}); "
-          f"wrote {output}")
+    supply = result.supply
+    print(f"supply current of a column at {conditions.objective}: {1e6 * supply[conditions.objective]:.1f} uA "
+          f"({1e6 * min(supply.values()):.1f} to {1e6 * max(supply.values()):.1f} uA over the corners)")
+    print(f"objective {result.cost:.4g} (gate area in um2 plus {targets['current_weight']:g} times the current "
+          f"in uA at {conditions.objective}); wrote {output}")
     return 0

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from . import netlist, spice
+from . import netlist, network, spice
 from .devices import BY_NAME, DEVICES, MOS, VARIABLES
 from .gp import Monomial, Program, condense, constant, variable
 from .spice import FLICKER_HZ, INVERSION_FLOOR, NOISE_HZ, THERMAL_HZ, OperatingPointError, middle
@@ -295,6 +295,15 @@ class Model:
         return (constant(load) + self.drain_cap("m6", level) + self.drain_cap("m7", level) + wires["out"]
                 + self.cc * wires["bottom"])
 
+    def summing_node(self, targets, setting):
+        """Posynomial of the summing node's capacitance, with the pair's gate."""
+        fixed = network.summing_cap(targets, setting, 0.0)
+        return constant(fixed) + self.gate_cap("m1")
+
+    def input_cap(self):
+        """The pair's gate capacitance at the fit point."""
+        return self.gate_cap("m1")(self.point)
+
     def gain_loss(self, level):
         return (self.gds("m2") + self.gds("m4")) * (self.gds("m6", level) + self.gds("m7", level))
 
@@ -409,13 +418,21 @@ def build(point, fits, targets, conditions, region, drawn=None):
 
     gain = 10 ** (aimed(targets, "gain_db") / 20)
     gbw = aimed(targets, "gbw_hz")
-    slew = aimed(targets, "slew_v_per_us") * 1e6
+    settle = targets["settle_s"] / (1 + targets["aim"]["ratio"])
     margin = aimed(targets, "margin_v")
+    settings = targets["settings"]
+    fast, slow = network.fastest(settings), network.slowest(settings)
     for corner in conditions.corners:
         model = models[corner.name]
         at = f"@{corner.name}"
         first = model.first_node(wires)
         cc = model.cc
+        summing = {setting: model.summing_node(targets, setting) for setting in settings}
+        loads = {setting: network.amplify_load(targets, setting, model.input_cap()) for setting in settings}
+
+        # The fastest loop's feedback factor is Cf over a posynomial, condensed about the last
+        # point into a monomial no smaller than the true factor.
+        beta_fast = constant(fast.feedback_cap) / condense(summing[fast], point)
 
         # Gain-bandwidth gm1/Cc, and the open-loop unity-gain frequency at every output level.
         # The nulling zero lifts the second above the first, so the first keeps the zero from
@@ -426,43 +443,53 @@ def build(point, fits, targets, conditions, region, drawn=None):
             program.add_le("gain" + here, model.gain_loss(level) * gain, model.gain_product(level))
             program.add_le("unity" + here, gbw, model.ugf(level))
 
-            # second pole against both loops' crossover
+            # finite-gain error of the slowest loop
+            program.add_le("gain_error" + here, model.gain_loss(level) * summing[slow]
+                           * (1.0 / (slow.feedback_cap * targets["gain_error"])), model.gain_product(level))
+
+            # second pole against the fastest amplify loop's crossover and the reset loop's
             for name, beta, factor, load in (
-                    ("pole_amplify", targets["beta"], targets["pole_factor_amplify"], targets["load_amplify"]),
-                    ("pole_reset", 1.0, targets["pole_factor_reset"], targets["load_reset"])):
+                    ("pole_amplify", beta_fast, targets["pole_factor_amplify"], loads[fast]),
+                    ("pole_reset", constant(1.0), targets["pole_factor_reset"], targets["load_reset"])):
                 loaded = model.output_node(load, wires, level)
                 program.add_le(name + here, (loaded + first + loaded * first / cc) * model.gm("m2")
                                * (beta * factor) / (cc * model.gm("m6", level)), 1.0)
 
             # nulling zero at or beyond the second pole
-            loaded = model.output_node(targets["load_amplify"], wires, level)
+            loaded = model.output_node(loads[fast], wires, level)
             program.add_le("zero_low" + here, (1.0 + loaded / cc) / (model.gm("m6", level) * model.rz), 1.0)
 
-        # slew of both stages
-        program.add_le("slew_first" + at, cc * slew, model.i5)
-        program.add_le("slew_second" + at, (model.output_node(targets["load_amplify"], wires) + cc) * slew,
-                       model.i7)
+        # Settling of the slowest loop: each stage's slew of the whole step, then the linear
+        # tail from the whole step with tau = Cc / (beta gm1)
+        linear = summing[slow] * cc / model.gm("m2") * (
+            math.log(targets["step_v"] / targets["settle_error_v"]) / slow.feedback_cap)
+        program.add_le("settle_first" + at, cc / model.i5 * targets["step_v"] + linear, settle)
+        program.add_le("settle_second" + at, (model.output_node(loads[slow], wires) + cc) / model.i7
+                       * targets["step_v"] + linear, settle)
 
         # plateau above the zero, and the nulling resistor's own pole far out
-        program.add_le("plateau" + at, model.gm("m2") * model.rz * targets["beta"], targets["plateau_max"])
+        program.add_le("plateau" + at, model.gm("m2") * model.rz * beta_fast, targets["plateau_max"])
         program.add_le("pole_nulling" + at, model.gm("m2") * model.rz * first * targets["pole_factor_nulling"]
                        / cc, 1.0)
 
-        # noise after CDS, input-referred, thermal plus flicker plus hold kT/C
+        # noise after CDS at each setting, pixel-referred, thermal plus flicker plus hold kT/C;
+        # the noise gain 1/(beta G) is the summing node over Cs
         kt = BOLTZMANN * (ZERO_CELSIUS + corner.temp)
-        gain_cds = targets["cds_gain"]
-        thermal = (constant(1.0) + model.gm("m3") / model.gm("m2")) / cc * (
-            model.fit.thermal_factor * 2 * 4 * kt / (3 * targets["beta"] * gain_cds ** 2))
-        noise_gain = 1.0 / (targets["beta"] * gain_cds)
-        flicker = (v["w1"] * v["l1"]) ** -1 * (model.fit.flicker_pair * noise_gain ** 2
-                                               * targets["flicker_weight"]) + \
-            (model.gm("m3") / model.gm("m2")) ** 2 * (v["w3"] * v["l3"]) ** -1 * (
-                model.fit.flicker_mirror * noise_gain ** 2 * targets["flicker_weight"])
-        hold = 2 * kt / targets["hold_cap"] / gain_cds ** 2
-        budget = (targets["noise_uv"] * 1e-6) ** 2 - hold
-        if budget <= 0:
-            raise ValueError(f"the hold capacitor's kT/C alone exceeds the noise target at {corner.name}")
-        program.add_le("noise" + at, thermal + flicker, budget)
+        mirror = model.gm("m3") / model.gm("m2")
+        for setting in settings:
+            gain_cds = setting.gain
+            thermal = (constant(1.0) + mirror) / cc * summing[setting] * (
+                model.fit.thermal_factor * 2 * 4 * kt / (3 * setting.feedback_cap * gain_cds ** 2))
+            noise_gain = summing[setting] / (setting.feedback_cap * gain_cds)
+            flicker = ((v["w1"] * v["l1"]) ** -1 * model.fit.flicker_pair
+                       + mirror ** 2 * (v["w3"] * v["l3"]) ** -1 * model.fit.flicker_mirror) \
+                * noise_gain ** 2 * setting.flicker_weight
+            hold = 2 * kt / targets["hold_cap"] / gain_cds ** 2
+            budget = (setting.noise_uv * 1e-6) ** 2 - hold
+            if budget <= 0:
+                raise ValueError(f"the hold capacitor's kT/C alone exceeds the noise target of "
+                                 f"{setting.name} at {corner.name}")
+            program.add_le(f"noise_{setting.name}" + at, thermal + flicker, budget)
         program.add_le("mirror_gm" + at, model.gm("m3"), model.gm("m2"))
 
         # headroom of the input range and the output swing at this corner's supply
