@@ -419,6 +419,7 @@ def build(point, fits, targets, conditions, region, drawn=None):
     gain = 10 ** (aimed(targets, "gain_db") / 20)
     gbw = aimed(targets, "gbw_hz")
     settle = targets["settle_s"] / (1 + targets["aim"]["ratio"])
+    gain_error = targets["gain_error"] / (1 + targets["aim"]["ratio"])
     margin = aimed(targets, "margin_v")
     settings = targets["settings"]
     fast, slow = network.fastest(settings), network.slowest(settings)
@@ -445,7 +446,7 @@ def build(point, fits, targets, conditions, region, drawn=None):
 
             # finite-gain error of the slowest loop
             program.add_le("gain_error" + here, model.gain_loss(level) * summing[slow]
-                           * (1.0 / (slow.feedback_cap * targets["gain_error"])), model.gain_product(level))
+                           * (1.0 / (slow.feedback_cap * gain_error)), model.gain_product(level))
 
             # second pole against the fastest amplify loop's crossover and the reset loop's
             for name, beta, factor, load in (

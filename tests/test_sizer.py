@@ -299,7 +299,8 @@ def hand_values(corner, point, plain):
         gm6 = op("gm", "m6", level)
         open_loop = 10 ** (values[("ac", level, "gain_db")] / 20)
         expected["gain" + here] = gain / open_loop
-        expected["gain_error" + here] = summing(8) / (settings[8]["feedback_cap"] * open_loop * target["gain_error"])
+        expected["gain_error" + here] = summing(8) * 1.01 / (settings[8]["feedback_cap"] * open_loop
+                                                             * target["gain_error"])
         expected["unity" + here] = gbw / values[("ac", level, "ugf_hz")]
         expected["zero_low" + here] = (1 + output(amplify_load(2), level) / cc) / (gm6 * rz)
         for name, beta, factor, load in (
@@ -458,3 +459,108 @@ def test_program_uses_gain_2_for_stability_and_gain_8_for_settling(sized):
                 assert after < 0.95 * before, name
             else:
                 assert after == pytest.approx(before, rel=1e-12), name
+
+
+# Netlist for layout
+
+def test_netlist_for_layout(sized):
+    point, _, _, _, _, _, _ = sized
+    text = netlist.write(point, {"m1": "binding: gain@ss_hot:2.52V"}, "test")
+    lines = text.splitlines()
+    assert ".subckt kc_opamp vdda vss ibias inp inn out" in lines
+    assert not [line for line in lines if re.match(r"^c", line, re.IGNORECASE)]
+    instances = [line.split()[0] for line in lines if line.startswith("x")]
+    assert instances == ["xm8", "xm5", "xm1", "xm2", "xm3", "xm4", "xm6", "xm7", "xrz", "xcc"]
+    for number, line in enumerate(lines):
+        if line.startswith("x"):
+            assert lines[number - 1].startswith("* binding:") or lines[number - 1] == "* no constraint binds"
+    assert "xrz d2 cz vss rppd" in text and "xcc cz out cap_cmim" in text
+    for line in lines:
+        match = re.match(r"^xm(\d) .* w=([\d.]+)u l=([\d.]+)u ng=(\d+)$", line)
+        if not match:
+            continue
+        width, length, fingers = round(float(match.group(2)) * 1000), round(float(match.group(3)) * 1000), \
+            int(match.group(4))
+        assert width % fingers == 0 and (width // fingers) % 10 == 0, line
+        assert width // fingers <= 10000 and length % 5 == 0, line
+        if match.group(1) in "12":
+            assert fingers % 2 == 0, line
+    for line in lines:
+        if line.startswith("xrz") or line.startswith("xcc"):
+            sizes = re.findall(r"[wl]=([\d.]+)u", line)
+            assert len(sizes) == 2 and all(round(float(size) * 1000) % 5 == 0 for size in sizes), line
+
+
+def test_snapping():
+    point = dict(opamp.START, w1=12.3456e-6, l1=1.0012e-6, w6=23.456e-6, l6=0.6543e-6)
+    drawn = netlist.draw(point)
+    assert (drawn["m1"].fingers, drawn["m1"].finger_nm, drawn["m1"].width_nm) == (2, 6170, 12340)
+    assert drawn["m1"].length_nm == 1000
+    assert (drawn["m6"].fingers, drawn["m6"].finger_nm, drawn["m6"].width_nm) == (3, 7820, 23460)
+    assert drawn["m6"].length_nm == 655
+    assert netlist.snap(netlist.snap(point)) == netlist.snap(point)
+    assert netlist.draw(dict(point, w1=9.99e-6))["m1"].fingers == 2
+
+
+def test_rewrite_keeps_committed_netlist(tmp_path):
+    out = tmp_path / "kc_opamp.spice"
+    assert loop.main(["--rewrite", str(ROOT / "cells" / "kc_opamp.spice"), "--out", str(out)]) == 0
+    assert out.read_text() == (ROOT / "cells" / "kc_opamp.spice").read_text()
+
+
+# Sequences
+
+def test_refit_that_cannot_converge_fails(sized, monkeypatch):
+    point, _, steady, _, conditions, targets, operating_points = sized
+    swinging = loop.refit_all(point, operating_points, conditions)
+
+    # alternate the second stage's output conductance between two values at every refit
+    for fit in swinging.values():
+        for key in fit.second:
+            fit.second[key].modulation *= 3.0
+    fits = []
+
+    def refit_all(point, operating_points, conditions):
+        fits.append(steady if len(fits) % 2 else swinging)
+        return fits[-1]
+
+    monkeypatch.setattr(loop, "refit_all", refit_all)
+    with pytest.raises(loop.SizingError, match="no convergence after 20 iterations") as error:
+        loop.size(conditions, targets, lambda point, iteration: operating_points, log=print, start=point)
+    assert len(fits) == 21
+    assert str(error.value).count("w1=") == 2
+
+
+def test_infeasible_specification_fails(tmp_path):
+    result, out = run_sizer(tmp_path, moved_targets(tmp_path, "gain_db = 72.0", "gain_db = 200.0"))
+    assert result.returncode == 1
+    assert re.search(r"infeasible: .*gain", result.stderr)
+    assert "no netlist written" in result.stderr
+    assert not out.exists()
+
+
+def converged(result, out):
+    assert result.returncode == 0, result.stderr
+    iterations = int(re.search(r"converged after (\d+) iterations", result.stdout).group(1))
+    assert iterations <= loop.MAX_ITERATIONS
+    assert out.exists()
+    return iterations
+
+
+def test_converges_at_moved_gain_bandwidth(tmp_path):
+    result, out = run_sizer(tmp_path, moved_targets(tmp_path, "gbw_hz = 17e6", "gbw_hz = 34e6"))
+    converged(result, out)
+    for corner in CORNERS:
+        table = re.search(rf"^  {corner} +gm1/Cc +([\d.]+) MHz", result.stdout, re.MULTILINE)
+        assert float(table.group(1)) >= 34.0, corner
+        crossings = re.findall(rf"^  {corner} +[\d.]+ V +gain +[\d.]+ dB +unity-gain +([\d.]+) MHz",
+                               result.stdout, re.MULTILINE)
+        assert len(crossings) == 3 and min(float(value) for value in crossings) >= 34.0, corner
+
+
+def test_converges_at_moved_gain(tmp_path):
+    result, out = run_sizer(tmp_path, moved_targets(tmp_path, "gain_db = 72.0", "gain_db = 78.0"))
+    converged(result, out)
+    gains = re.findall(r"^  \w+ +[\d.]+ V +gain +([\d.]+) dB", result.stdout, re.MULTILINE)
+    assert len(gains) == len(CORNERS) * len(LEVELS)
+    assert min(float(value) for value in gains) >= 78.0
