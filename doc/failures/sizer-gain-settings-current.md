@@ -10,4 +10,4 @@ Two new constraints bind where none did before. The noise of gain 8 (65 uV after
 
 ## Fix
 
-The objective now prices a microamp as 4 um2 of gate, since every column pays the current and gate area is a small share of the core beside Cc and Rz. The same constraints then converge at 85.0 uA (tail 32.8 uA, second stage 42.2 uA) with 174 um2 of gate instead of 125 um2. Weights of 2 and 8 gave 94.9 uA with 147 um2 and 80.4 uA with 198 um2.
+The objective now prices a microamp as 4 um2 of gate, since every column pays the current and gate area is a small share of the core beside Cc and Rz. The same constraints then converge at 85.0 uA (tail 32.8 uA, second stage 42.2 uA) with 174 um2 of gate instead of 125 um2, and at 85.5 uA in the recorded run after the changes in sizer-moved-gbw-ceiling.md. Weights of 2 and 8 gave 94.9 uA with 147 um2 and 80.4 uA with 198 um2.
