@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 from scipy import optimize
 
-from sizer import loop, netlist, opamp, spice
+from sizer import loop, netlist, network, opamp, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -240,7 +240,7 @@ def hand_values(corner, point, plain):
 
     gain = 10 ** ((target["gain_db"] + 0.1) / 20)
     gbw = target["gbw_hz"] * 1.01
-    slew = target["slew_v_per_us"] * 1e6 * 1.01
+    settle = target["settle_s"] / 1.01
     margin = target["margin_v"] + 0.005
     cc = values[("probe", "cc")]
     rz = values[("probe", "rz")] / 1e-6
@@ -251,12 +251,30 @@ def hand_values(corner, point, plain):
         return (load + abs(op("cdd", "m6", level)) + abs(op("cdd", "m7", level)) + target["wire_out"]
                 + cc * target["mim_bottom_share"])
 
+    # the CDS network at each gain, with the pair's gate on the summing node
+    settings = {entry["gain"]: entry for entry in plain["setting"]}
+    input_cap = abs(op("cgg", "m1"))
+
+    def summing(gain_cds):
+        entry = settings[gain_cds]
+        return (target["sample_cap"] + entry["feedback_cap"] + target["sum_wiring"] + entry["idle_cap"]
+                + input_cap)
+
+    def amplify_load(gain_cds):
+        cf = settings[gain_cds]["feedback_cap"]
+        return target["hold_cap"] + target["out_wiring"] + cf * (summing(gain_cds) - cf) / summing(gain_cds)
+
+    beta_fast = settings[2]["feedback_cap"] / summing(2)
+    tau = cc * summing(8) / (settings[8]["feedback_cap"] * gm1)
+    linear = tau * math.log(target["step_v"] / target["settle_error_v"])
+
     at = f"@{corner}"
     expected = {
         "gbw" + at: 2 * math.pi * gbw * cc / gm1,
-        "slew_first" + at: cc * slew / abs(op("ids", "m5")),
-        "slew_second" + at: (output(target["load_amplify"]) + cc) * slew / abs(op("ids", "m7")),
-        "plateau" + at: gm1 * rz * target["beta"] / target["plateau_max"],
+        "settle_first" + at: (target["step_v"] * cc / abs(op("ids", "m5")) + linear) / settle,
+        "settle_second" + at: (target["step_v"] * (output(amplify_load(8)) + cc) / abs(op("ids", "m7"))
+                               + linear) / settle,
+        "plateau" + at: gm1 * rz * beta_fast / target["plateau_max"],
         "pole_nulling" + at: gm1 * rz * first * target["pole_factor_nulling"] / cc,
         "mirror_gm" + at: gm3 / gm1,
         "sat_m5" + at: (vdsat("m5") + overdrive("m1")) / (vdd - (0.9 + 0.3) - vth("m1") - margin),
@@ -279,11 +297,14 @@ def hand_values(corner, point, plain):
     for level in LEVELS:
         here = f"{at}:{level:.2f}V"
         gm6 = op("gm", "m6", level)
-        expected["gain" + here] = gain / 10 ** (values[("ac", level, "gain_db")] / 20)
+        open_loop = 10 ** (values[("ac", level, "gain_db")] / 20)
+        expected["gain" + here] = gain / open_loop
+        expected["gain_error" + here] = summing(8) * 1.01 / (settings[8]["feedback_cap"] * open_loop
+                                                             * target["gain_error"])
         expected["unity" + here] = gbw / values[("ac", level, "ugf_hz")]
-        expected["zero_low" + here] = (1 + output(target["load_amplify"], level) / cc) / (gm6 * rz)
+        expected["zero_low" + here] = (1 + output(amplify_load(2), level) / cc) / (gm6 * rz)
         for name, beta, factor, load in (
-                ("pole_amplify", target["beta"], target["pole_factor_amplify"], target["load_amplify"]),
+                ("pole_amplify", beta_fast, target["pole_factor_amplify"], amplify_load(2)),
                 ("pole_reset", 1.0, target["pole_factor_reset"], target["load_reset"])):
             loaded = output(load, level)
             expected[name + here] = (loaded + first + loaded * first / cc) * gm1 * beta * factor / (cc * gm6)
@@ -300,13 +321,14 @@ def hand_values(corner, point, plain):
                             xtol=1e-14)
     white = floor(slope)[0]
     factor = white / (16 * kt / (3 * gm1) * (1 + gm3 / gm1))
-    gain_cds, beta = target["cds_gain"], target["beta"]
-    thermal = factor * (1 + gm3 / gm1) / cc * 8 * kt / (3 * beta * gain_cds ** 2)
     to_input = (values[("noise", 100.0, "input")] / values[("noise", 100.0, "output")]) ** 2
-    flicker = (sum(values[("noise", 100.0, name)] ** 2 for name in ("m1", "m2", "m3", "m4")) * to_input
-               * 100.0 / (beta * gain_cds) ** 2 * target["flicker_weight"])
-    budget = (target["noise_uv"] * 1e-6) ** 2 - 2 * kt / target["hold_cap"] / gain_cds ** 2
-    expected["noise" + at] = (thermal + flicker) / budget
+    device_flicker = sum(values[("noise", 100.0, name)] ** 2 for name in ("m1", "m2", "m3", "m4")) * to_input * 100.0
+    for gain_cds, entry in settings.items():
+        beta = entry["feedback_cap"] / summing(gain_cds)
+        thermal = factor * (1 + gm3 / gm1) / cc * 8 * kt / (3 * beta * gain_cds ** 2)
+        flicker = device_flicker / (beta * gain_cds) ** 2 * entry["flicker_weight"]
+        budget = (entry["noise_uv"] * 1e-6) ** 2 - 2 * kt / target["hold_cap"] / gain_cds ** 2
+        expected[f"noise_gain{gain_cds}" + at] = (thermal + flicker) / budget
     return expected, factor
 
 
@@ -329,7 +351,11 @@ def test_constraints_sit_near_their_limits(sized):
     point, program, _, _, _, _, _ = sized
     residuals = {name: ratio(point) for name, ratio in program.constraints.items()
                  if not name.startswith("bound_")}
-    assert max(residuals.values()) < 1.002
+    # the last step may move the sizes by up to the sizer's tolerance, and a floor on the
+    # overdrive follows the square root of that
+    worst = max(residuals, key=residuals.get)
+    print(f"worst constraint {worst} at {residuals[worst]:.4f} of its limit")
+    assert residuals[worst] < 1 + loop.SIZE_TOLERANCE
     assert residuals["gain@ss_hot:2.52V"] == pytest.approx(1.0, abs=0.01)
 
 
@@ -339,7 +365,7 @@ def test_check_names_target_level_and_corner(sized):
     _, _, _, _, conditions, targets, operating_points = sized
     rows, misses = loop.check(operating_points, targets, conditions)
     assert misses == []
-    assert len(rows) == len(CORNERS) * (len(LEVELS) + 1)
+    assert len(rows) == len(CORNERS) * (len(LEVELS) + 1 + 3)
     harder = dict(targets, gain_db=75.0, gbw_hz=22e6, margin_v=0.22)
     _, misses = loop.check(operating_points, harder, conditions)
     print("\n".join(misses))
@@ -349,6 +375,90 @@ def test_check_names_target_level_and_corner(sized):
     assert any(miss.startswith("gain-bandwidth gm1/Cc at ss_hot") for miss in misses)
     assert any(miss.startswith("saturation margin of m7 at 2.52 V, ss_hot") for miss in misses)
     assert not any(miss.startswith("saturation margin of m7 at 2.52 V, ff_cold") for miss in misses)
+
+
+def test_check_settling_and_gain_error(sized):
+    _, _, _, _, conditions, targets, operating_points = sized
+
+    # settling and the finite-gain error are judged at gain 8 alone
+    harder = dict(targets, settle_s=0.7e-6, gain_error=0.002)
+    rows, misses = loop.check(operating_points, harder, conditions)
+    print("\n".join(misses))
+    assert any(re.match(r"settling of gain8 at ss_hot: 7\d\d ns against 700 ns", miss) for miss in misses)
+    assert not any("at ff_cold" in miss for miss in misses)
+    assert any(re.match(r"finite-gain error of gain8 at ss_hot: 0\.2\d\d % against 0.2 %", miss) for miss in misses)
+    assert not any("gain4" in miss or "gain2" in miss for miss in misses)
+
+    # each setting's row, slower as the gain rises
+    settling = {name: float(time) for name, time in
+                re.findall(r"^  ss_hot +(gain\d) .* settling +(\d+) ns", "\n".join(rows), re.MULTILINE)}
+    assert settling["gain2"] < settling["gain4"] < settling["gain8"]
+
+
+def test_supply_current(sized):
+    _, _, _, _, conditions, _, operating_points = sized
+    supply = loop.supply_current(operating_points, conditions)
+    values = raw("tt")
+    expected = sum(abs(values[("dev", 1.7, device, "ids")]) for device in ("m8", "m5", "m7"))
+    print(f"supply at tt {1e6 * supply['tt']:.2f} uA")
+    assert supply["tt"] == pytest.approx(expected, rel=1e-12)
+    assert supply["tt"] == pytest.approx(10e-6 + abs(values[("dev", 1.7, "m5", "ids")])
+                                         + abs(values[("dev", 1.7, "m7", "ids")]), rel=1e-12)
+
+
+# CDS network at each gain, worked by hand
+
+NETWORK = {"sample_cap": 2e-12, "hold_cap": 1e-12, "sum_wiring": 30e-15, "out_wiring": 40e-15}
+GAIN_2 = network.Setting(gain=2, feedback_cap=1e-12, idle_cap=0.0, noise_uv=260.0, flicker_weight=9.9)
+GAIN_8 = network.Setting(gain=8, feedback_cap=0.25e-12, idle_cap=24e-15, noise_uv=65.0, flicker_weight=7.7)
+
+
+def test_feedback_factor_and_load_by_hand():
+    # gain 8: 2 + 0.25 + 0.03 + 0.024 + 0.07 = 2.374 pF on the summing node
+    assert network.feedback_factor(NETWORK, GAIN_8, 70e-15) == pytest.approx(0.25 / 2.374, rel=1e-12)
+    assert network.amplify_load(NETWORK, GAIN_8, 70e-15) == pytest.approx(1.04e-12 + 0.25e-12 * 2.124 / 2.374,
+                                                                          rel=1e-12)
+    # gain 2: 2 + 1 + 0.03 + 0.07 = 3.1 pF
+    assert network.feedback_factor(NETWORK, GAIN_2, 70e-15) == pytest.approx(1 / 3.1, rel=1e-12)
+    assert network.amplify_load(NETWORK, GAIN_2, 70e-15) == pytest.approx(1.717419e-12, rel=1e-6)
+
+
+def test_settling_bound_by_hand():
+    # 1.6 V at 10 V/us is 160 ns, then 100 ns times ln(1600) = 737.78 ns
+    assert network.settling_bound(1.6, 1e-3, 10e6, 100e-9) == pytest.approx(897.78e-9, rel=1e-5)
+
+
+@pytest.mark.parametrize("order", [(GAIN_2, GAIN_8), (GAIN_8, GAIN_2)])
+def test_fastest_and_slowest_setting(order):
+    assert network.fastest(order) == GAIN_2
+    assert network.slowest(order) == GAIN_8
+
+
+def test_setting_with_swapped_feedback_fails(tmp_path):
+    swapped = moved_targets(tmp_path, "gain = 8\nfeedback_cap = 0.25e-12", "gain = 8\nfeedback_cap = 1e-12")
+    with pytest.raises(loop.SizingError, match=r"setting gain8: Cs/Cf is 2, not its gain of 8"):
+        loop.load_targets(swapped)
+    doubled = moved_targets(tmp_path, "gain = 2\n", "gain = 8\n")
+    with pytest.raises(loop.SizingError):
+        loop.load_targets(doubled)
+
+
+def test_program_uses_gain_2_for_stability_and_gain_8_for_settling(sized):
+    point, program, fits, _, conditions, targets, _ = sized
+    stability = ("pole_amplify@ff_hot:2.52V", "zero_low@ff_hot:2.52V", "plateau@ss_cold")
+    settling = ("settle_first@ss_hot", "settle_second@ss_hot", "gain_error@ss_hot:2.52V")
+
+    # Drop one setting at a time: only the constraints that belong to it may move
+    for dropped, moves, stays in ((2, stability, settling), (8, settling, stability)):
+        kept = tuple(setting for setting in targets["settings"] if setting.gain != dropped)
+        moved, _ = opamp.build(point, fits, dict(targets, settings=kept), conditions, None)
+        for name in moves + stays:
+            before, after = program.constraints[name](point), moved.constraints[name](point)
+            print(f"without gain {dropped}: {name} {before:.4f} -> {after:.4f}")
+            if name in moves:
+                assert after < 0.95 * before, name
+            else:
+                assert after == pytest.approx(before, rel=1e-12), name
 
 
 # Netlist for layout
