@@ -15,8 +15,8 @@ grep -E '^unknown_outputs = [0-9]+$' "$folder/sequencer_reset.log"
 # characterise the channel model unless a parameter file is given
 if [ -z "${MODEL_PARAMS:-}" ]; then
   MODEL_PARAMS="$folder/model_params.txt"
-  echo "sequencer: characterising the channel model into $MODEL_PARAMS" >&2
-  python3 -m model.characterise --out "$MODEL_PARAMS" >&2
+  echo "sequencer: characterising the channel model at gains 2, 4 and 8 into $MODEL_PARAMS" >&2
+  python3 -m model.characterise --gains 2,4,8 --out "$MODEL_PARAMS" >&2
 fi
 if [ ! -f "$MODEL_PARAMS" ]; then
   echo "sequencer: model parameter file $MODEL_PARAMS is missing" >&2

@@ -22,12 +22,29 @@ module sequencer_bench;
   localparam real     PIXEL_RESET_V     = 2.2;
   localparam real     MODEL_STEP_NS     = 1.0;
 
-  // CDS tolerance
-  localparam real CDS_GAIN = 4.0;
+  // CDS tolerance, from the specification's limits alone
+  // The channel gain rows allow 2 % at every corner (3.92 to 4.08 at gain 4, the same share at
+  // 2 and 8). Each held sample carries a pedestal of at most 0.5 mV (the pedestal row), so the
+  // difference of two carries at most 1 mV.
+  localparam real GAIN_TOLERANCE = 0.02;
+  localparam real PEDESTAL_ALLOWANCE_V = 2 * 0.5e-3;
 
-  // Allow 0.5 mV for the settling left when a sample is taken. SHS closes 1.6 us after the
-  // pixel step, and the settle row already holds a 1.6 V step to 1 mV within 1.5 us.
-  localparam real SETTLING_ALLOWANCE_V = 0.5e-3;
+  // Allow 1 mV for the settling left when the signal is sampled. SHS closes 32 cycles (1.6 us)
+  // after the pixel step, and the settle rows hold a 1.6 V output step to 1 mV within 1.5 us at
+  // every setting. The reset sample settles for 33 cycles from a step of a few mV.
+  localparam real SETTLING_ALLOWANCE_V = 1.0e-3;
+
+  // The hold's input range less the 20 mV ripple allows an output swing of 1.6 V
+  localparam real OUTPUT_SWING_V = 1.6;
+
+  // Gain codes: 00 and the unused 11 give 4, 01 gives 8, 10 gives 2
+  localparam logic [1:0] CODE_4 = 2'b00;
+  localparam logic [1:0] CODE_8 = 2'b01;
+  localparam logic [1:0] CODE_2 = 2'b10;
+  localparam logic [1:0] CODE_UNUSED = 2'b11;
+
+  // Feedback enables {en_cf2, en_cf1} after reset, for gain 4
+  localparam logic [1:0] RESET_ENABLES = 2'b01;
 
   // Run limits
   localparam int      MAX_ROWS       = 32;
@@ -35,7 +52,7 @@ module sequencer_bench;
   localparam realtime EDGE_TOLERANCE = 0.001;
 
   typedef enum int {
-    KNOWN, RESET_LOW, BUSY, STROBE, OVERLAP, EDGE, WINDOW, CDS, KINDS
+    KNOWN, RESET_STATE, BUSY, STROBE, OVERLAP, EDGE, WINDOW, ENABLE, CDS, KINDS
   } check_kind;
 
   typedef enum int {
@@ -46,24 +63,17 @@ module sequencer_bench;
   logic clk = 1'b0;
   logic rst_n = 1'bx;
   logic start = 1'bx;
-  logic rst, shr, shs, smp, busy;
+  logic [1:0] gain = 2'bxx;
+  logic rst, shr, shs, smp, busy, en_cf1, en_cf2;
   real  col = PIXEL_RESET_V;
   real  vdda = 0.0;
   real  out, hold;
 
-  kc_sequencer sequencer (.clk, .rst_n, .start, .rst, .shr, .shs, .smp, .busy);
+  kc_sequencer sequencer (.clk, .rst_n, .start, .gain, .rst, .shr, .shs, .smp, .busy, .en_cf1, .en_cf2);
 
-  kc_channel_model #(.STEP_NS(MODEL_STEP_NS)) channel (.rst, .smp, .col, .vdda, .out, .hold);
+  kc_channel_model #(.STEP_NS(MODEL_STEP_NS)) channel (.rst, .smp, .en_cf1, .en_cf2, .col, .vdda, .out, .hold);
 
   always #(CLOCK_PERIOD / 2) clk = ~clk;
-
-  // Model parameters that set the CDS tolerance
-  real reset_level_v, ideal_gain;
-  real level_low_v, level_high_v;
-  real loop_gain_low, loop_gain_mid, loop_gain_high;
-  real level_dark_v, level_bright_v;
-  real pedestal_dark_v, pedestal_bright_v;
-  real vdda_quiet_v;
 
   // Counts
   int failures = 0;
@@ -80,12 +90,16 @@ module sequencer_bench;
   int   row = -1;
   int   rows_started = 0;
   real  planned_steps [$];
+  int   planned_gains [$];
   real  row_step [0:MAX_ROWS-1];
+  int   row_gain [0:MAX_ROWS-1];
   bit   row_aborted [0:MAX_ROWS-1];
+  logic [1:0] expected_enables = RESET_ENABLES;
+  int   model_errors_seen = 0;
 
   // Observed state
   bit        armed = 1'b0;
-  logic [4:0] previous = '0;
+  logic [4:0] previous = 5'b10000;
   phase_kind phase = PHASE_IDLE;
   int        phase_cycles = 0;
   int        phase_began = 0;
@@ -103,13 +117,14 @@ module sequencer_bench;
 
   function automatic string kind_name(input check_kind kind);
     case (kind)
-      KNOWN:     return "known outputs";
-      RESET_LOW: return "outputs low in reset";
+      KNOWN:       return "known outputs";
+      RESET_STATE: return "outputs in reset";
       BUSY:      return "busy and idle";
       STROBE:    return "shr and shs inside smp";
       OVERLAP:   return "rst and smp non-overlap";
       EDGE:      return "edges on the clock";
       WINDOW:    return "window lengths and order";
+      ENABLE:    return "feedback enables";
       default:   return "CDS results";
     endcase
   endfunction
@@ -142,75 +157,51 @@ module sequencer_bench;
     checks[kind]++;
   endtask
 
-  // Take the tolerance's parameters from the model, which reads and checks the file
-  task automatic take_parameters();
-    reset_level_v = channel.reset_level_v;
-    ideal_gain = channel.ideal_gain;
-    level_low_v = channel.level_low_v;
-    level_high_v = channel.level_high_v;
-    loop_gain_low = channel.loop_gain_low;
-    loop_gain_mid = channel.loop_gain_mid;
-    loop_gain_high = channel.loop_gain_high;
-    level_dark_v = channel.level_dark_v;
-    level_bright_v = channel.level_bright_v;
-    pedestal_dark_v = channel.pedestal_dark_v;
-    pedestal_bright_v = channel.pedestal_bright_v;
-    vdda_quiet_v = channel.vdda_quiet_v;
-    $display("sequencer_bench: tolerance parameters taken from the model");
-  endtask
-
-  // CDS allowance
-  // The model interpolates its loop gain between the three characterised levels, so inside them
-  // the closed-loop gain lies between the values at the smallest and the largest loop gain.
-  function automatic real closed_loop_gain(input real loop_gain);
-    return ideal_gain / (1.0 + 1.0 / loop_gain);
+  // Gain of a code, and the feedback enables that select it
+  function automatic int gain_of(input logic [1:0] code);
+    case (code)
+      CODE_8:  return 8;
+      CODE_2:  return 2;
+      default: return 4;
+    endcase
   endfunction
 
-  function automatic real gain_allowance(input real step);
-    real smallest, largest, low_error, high_error;
-    smallest = loop_gain_low;
-    largest = loop_gain_low;
-    if (loop_gain_mid < smallest) smallest = loop_gain_mid;
-    if (loop_gain_high < smallest) smallest = loop_gain_high;
-    if (loop_gain_mid > largest) largest = loop_gain_mid;
-    if (loop_gain_high > largest) largest = loop_gain_high;
-    low_error = magnitude(CDS_GAIN - closed_loop_gain(smallest));
-    high_error = magnitude(CDS_GAIN - closed_loop_gain(largest));
-    return step * ((low_error > high_error) ? low_error : high_error);
+  function automatic logic [1:0] enables_of(input logic [1:0] code);
+    case (code)
+      CODE_8:  return 2'b00;
+      CODE_2:  return 2'b11;
+      default: return 2'b01;
+    endcase
   endfunction
 
-  function automatic real pedestal_allowance(input real step);
-    real span;
-    span = CDS_GAIN * step / (level_bright_v - level_dark_v);
-    return magnitude(pedestal_bright_v - pedestal_dark_v) * ((span > 1.0) ? span : 1.0);
-  endfunction
-
-  function automatic real cds_allowance(input real step);
-    return gain_allowance(step) + pedestal_allowance(step) + SETTLING_ALLOWANCE_V;
+  // CDS allowance at one setting
+  function automatic real cds_allowance(input int setting, input real step);
+    return GAIN_TOLERANCE * setting * step + PEDESTAL_ALLOWANCE_V + SETTLING_ALLOWANCE_V;
   endfunction
 
   // Compare one row's CDS result with the pixel step
   task automatic check_cds(input int index, input real reset_sample, input real signal_sample);
-    real step, result, expected, allowance, level;
+    real step, result, expected, allowance;
+    int setting;
     step = row_step[index];
+    setting = row_gain[index];
     result = signal_sample - reset_sample;
-    expected = CDS_GAIN * step;
-    allowance = cds_allowance(step);
-    level = reset_level_v + expected;
+    expected = setting * step;
+    allowance = cds_allowance(setting, step);
     cds_results++;
 
     count(CDS);
-    if (level < level_low_v || level > level_high_v)
-      fail($sformatf("row %0d: a %.3f V step takes the output to %.4f V, outside the characterised %.3f to %.3f V",
-                     index, step, level, level_low_v, level_high_v));
+    if (expected < 0.0 || expected > OUTPUT_SWING_V)
+      fail($sformatf("row %0d: a %.3f V step at gain %0d asks for %.4f V, outside the %.1f V swing",
+                     index, step, setting, expected, OUTPUT_SWING_V));
 
     count(CDS);
     if (magnitude(result - expected) > allowance)
-      fail($sformatf("row %0d: CDS %.6f V (reset %.6f V, signal %.6f V), expected %.6f V within %.3f mV",
-                     index, result, reset_sample, signal_sample, expected, allowance * 1.0e3));
+      fail($sformatf("row %0d at gain %0d: CDS %.6f V (reset %.6f V, signal %.6f V), expected %.6f V within %.3f mV",
+                     index, setting, result, reset_sample, signal_sample, expected, allowance * 1.0e3));
     else
-      $display("sequencer_bench: row %0d, step %.3f V, CDS %.6f V, %.3f mV off, within %.3f mV",
-               index, step, result, (result - expected) * 1.0e3, allowance * 1.0e3);
+      $display("sequencer_bench: row %0d at gain %0d, step %.3f V, CDS %.6f V, %.3f mV off, within %.3f mV",
+               index, setting, step, result, (result - expected) * 1.0e3, allowance * 1.0e3);
   endtask
 
   // Read a row's two held samples at the end of their conversion windows
@@ -240,9 +231,16 @@ module sequencer_bench;
     if (planned_steps.size() == 0) begin
       fail("a row starts that no scenario planned");
       row_step[row] = 0.0;
+      row_gain[row] = gain_of(gain);
     end else begin
       row_step[row] = planned_steps.pop_front();
+      row_gain[row] = planned_gains.pop_front();
     end
+
+    // The code present at the row's first edge sets the row's gain
+    if (gain_of(gain) != row_gain[row])
+      fail($sformatf("the bench drives code %b for a row planned at gain %0d", gain, row_gain[row]));
+    expected_enables = enables_of(gain);
     row_aborted[row] = 1'b0;
     col = PIXEL_RESET_V;
     fork
@@ -278,6 +276,7 @@ module sequencer_bench;
     if (expected_busy)
       row_aborted[row] = 1'b1;
     expected_busy = 1'b0;
+    expected_enables = RESET_ENABLES;
   end
 
   // Record output edges
@@ -287,12 +286,12 @@ module sequencer_bench;
   always @(negedge smp) smp_fall = $realtime;
 
   // Check that outputs move only on rising edges, or at once on reset
-  always @(rst, shr, shs, smp, busy) begin
+  always @(rst, shr, shs, smp, busy, en_cf1, en_cf2) begin
     if (armed) begin
       count(EDGE);
       if ($realtime != last_rise && $realtime != reset_asserted)
-        fail($sformatf("outputs changed to rst shr shs smp busy = %b at %.3f ns, away from a rising edge",
-                       {rst, shr, shs, smp, busy}, $realtime));
+        fail($sformatf("outputs changed to rst shr shs smp busy en_cf1 en_cf2 = %b at %.3f ns, away from a rising edge",
+                       {rst, shr, shs, smp, busy, en_cf1, en_cf2}, $realtime));
     end
   end
 
@@ -403,29 +402,40 @@ module sequencer_bench;
 
     // Check for unknown outputs
     count(KNOWN);
-    if ($isunknown(outputs)) begin
-      fail($sformatf("unknown output, rst shr shs smp busy = %b", outputs));
+    if ($isunknown(outputs) || $isunknown(en_cf1) || $isunknown(en_cf2)) begin
+      fail($sformatf("unknown output, rst shr shs smp busy en_cf1 en_cf2 = %b", {outputs, en_cf1, en_cf2}));
       discard_phase();
       return;
     end
 
-    // Check every output low in reset
+    // Check the feedback enables against the code of the row, and the model's own flag
+    count(ENABLE);
+    if ({en_cf2, en_cf1} !== expected_enables)
+      fail($sformatf("en_cf2 en_cf1 = %b, expected %b", {en_cf2, en_cf1}, expected_enables));
+    count(ENABLE);
+    if (channel.setting_errors != model_errors_seen) begin
+      fail($sformatf("the model flagged %0d feedback enable changes outside RST",
+                     channel.setting_errors - model_errors_seen));
+      model_errors_seen = channel.setting_errors;
+    end
+
+    // Check rst alone high in reset
     if (rst_n !== 1'b1) begin
-      count(RESET_LOW);
-      if (outputs != '0)
-        fail($sformatf("rst shr shs smp busy = %b in reset, expected all low", outputs));
+      count(RESET_STATE);
+      if (outputs != 5'b10000)
+        fail($sformatf("rst shr shs smp busy = %b in reset, expected rst alone", outputs));
       discard_phase();
       previous = outputs;
       return;
     end
 
-    // Check busy against the rows started
+    // Check busy against the rows started, and rst alone high while no row runs
     count(BUSY);
     if (busy !== expected_busy)
       fail($sformatf("busy is %b, expected %b", busy, expected_busy));
     count(BUSY);
-    if (!busy && (rst || shr || shs || smp))
-      fail($sformatf("rst shr shs smp = %b while busy is low", outputs[4:1]));
+    if (!busy && (!rst || shr || shs || smp))
+      fail($sformatf("rst shr shs smp = %b while busy is low, expected rst alone", outputs[4:1]));
 
     // Check shr and shs inside smp
     count(STROBE);
@@ -467,8 +477,9 @@ module sequencer_bench;
     repeat (cycles) @(negedge clk);
   endtask
 
-  task automatic plan_row(input real step, input bit completes);
+  task automatic plan_row(input real step, input bit completes, input int setting = 4);
     planned_steps.push_back(step);
+    planned_gains.push_back(setting);
     if (completes)
       planned_rows++;
   endtask
@@ -478,17 +489,18 @@ module sequencer_bench;
     rst_n = 1'b0;
     armed = 1'b1;
     #1;
-    count(RESET_LOW);
-    if ({rst, shr, shs, smp, busy} !== 5'b0)
-      fail($sformatf("rst shr shs smp busy = %b just after reset %s, expected all low",
-                     {rst, shr, shs, smp, busy}, when));
+    count(RESET_STATE);
+    if ({rst, shr, shs, smp, busy, en_cf2, en_cf1} !== {5'b10000, RESET_ENABLES})
+      fail($sformatf("rst shr shs smp busy en_cf2 en_cf1 = %b just after reset %s, expected %b",
+                     {rst, shr, shs, smp, busy, en_cf2, en_cf1}, when, {5'b10000, RESET_ENABLES}));
   endtask
 
   // Print the counts and the verdict
   function automatic int least_checks(input check_kind kind);
     case (kind)
       KNOWN, BUSY, STROBE, OVERLAP: return planned_rows * ROW_CYCLES;
-      RESET_LOW:                    return planned_resets;
+      ENABLE:                       return 2 * planned_rows * ROW_CYCLES;
+      RESET_STATE:                  return planned_resets;
       EDGE:                         return planned_rows * 6;
       WINDOW:                       return planned_rows * 13;
       default:                      return planned_rows * 2;
@@ -502,6 +514,9 @@ module sequencer_bench;
       fail($sformatf("%0d rows seen, %0d planned", rows_seen, planned_rows));
     if (cds_results != planned_rows)
       fail($sformatf("%0d CDS results read, %0d planned", cds_results, planned_rows));
+    if (channel.setting_errors != model_errors_seen)
+      fail($sformatf("the model flagged %0d feedback enable changes outside RST after the last check",
+                     channel.setting_errors - model_errors_seen));
     for (int kind = 0; kind < KINDS; kind++) begin
       total += checks[kind];
       $display("sequencer_bench: %6d checks of %s", checks[kind], kind_name(check_kind'(kind)));
@@ -524,19 +539,20 @@ module sequencer_bench;
   endtask
 
   initial begin
-    // Wait 100 ps, so that the model has read its parameter file at time 0
-    #0.1 take_parameters();
-    vdda = vdda_quiet_v;
-    for (real step = 0.0; step < 0.45; step += 0.1)
-      $display("sequencer_bench: CDS allowance at %.1f V is %.3f mV (gain %.3f, pedestal %.3f, settling %.3f)",
-               step, cds_allowance(step) * 1.0e3, gain_allowance(step) * 1.0e3,
-               pedestal_allowance(step) * 1.0e3, SETTLING_ALLOWANCE_V * 1.0e3);
+    // Wait 100 ps, so that the model has read its parameter file at time 0. The quiet supply
+    // of gain 4 serves every setting, since a steady supply offset cancels in CDS.
+    #0.1 vdda = channel.vdda_quiet_v[1];
+    for (int setting = 2; setting <= 8; setting *= 2)
+      $display("sequencer_bench: CDS allowance at gain %0d is %.3f mV at no step and %.3f mV at full scale",
+               setting, cds_allowance(setting, 0.0) * 1.0e3,
+               cds_allowance(setting, OUTPUT_SWING_V / setting) * 1.0e3);
 
-    // Power up in reset, start still unknown
+    // Power up in reset, start and the gain code still unknown
     $display("sequencer_bench: power-up in reset");
     #1 assert_reset("at power-up");
     wait_cycles(4);
     start = 1'b0;
+    gain = CODE_4;
     wait_cycles(4);
 
     // Release reset between edges
@@ -576,6 +592,45 @@ module sequencer_bench;
     wait_cycles(ROW_CYCLES - 1);
     pulse_start();
     wait_cycles(ROW_CYCLES + 20);
+
+    // Run each code back to back. The code moves to another setting in SHS, and the next
+    // row's code is set in the last cycle, so each row must keep the code of its first edge.
+    $display("sequencer_bench: codes 01, 10, 11, 00 and 01, changed in SHS and set in each last cycle");
+    plan_row(0.2, 1'b1, 8);
+    plan_row(0.8, 1'b1, 2);
+    plan_row(0.35, 1'b1, 4);
+    plan_row(0.15, 1'b1, 4);
+    plan_row(0.1, 1'b1, 8);
+    gain = CODE_8;
+    start = 1'b1;
+    wait_cycles(71);
+    gain = CODE_2;
+    wait_cycles(ROW_CYCLES - 71);
+    gain = CODE_2;
+    wait_cycles(71);
+    gain = CODE_8;
+    wait_cycles(ROW_CYCLES - 71);
+    gain = CODE_UNUSED;
+    wait_cycles(71);
+    gain = CODE_2;
+    wait_cycles(ROW_CYCLES - 71);
+    gain = CODE_4;
+    wait_cycles(71);
+    gain = CODE_8;
+    wait_cycles(ROW_CYCLES - 71);
+    gain = CODE_8;
+    wait_cycles(71);
+    gain = CODE_2;
+    start = 1'b0;
+    wait_cycles(ROW_CYCLES - 71);
+
+    // Move the code while no row runs, which the enables must ignore
+    $display("sequencer_bench: code moved while idle");
+    gain = CODE_4;
+    wait_cycles(20);
+    gain = CODE_8;
+    wait_cycles(20);
+    gain = CODE_4;
 
     // Assert reset in SHS, hold it with start high, release it between edges
     $display("sequencer_bench: reset asserted at cycle 70 and released with start high");

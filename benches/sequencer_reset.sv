@@ -7,20 +7,21 @@ module sequencer_reset;
   logic clk = 1'b0;
   logic rst_n = 1'bx;
   logic start = 1'bx;
-  logic rst, shr, shs, smp, busy;
+  logic [1:0] gain = 2'bxx;
+  logic rst, shr, shs, smp, busy, en_cf1, en_cf2;
   int unknown_outputs = 0;
   int checks = 0;
 
-  kc_sequencer dut (.clk, .rst_n, .start, .rst, .shr, .shs, .smp, .busy);
+  kc_sequencer dut (.clk, .rst_n, .start, .gain, .rst, .shr, .shs, .smp, .busy, .en_cf1, .en_cf2);
 
   always #25 clk = ~clk;
 
   // Count every output that is not 0 or 1
   task automatic sample(input string when);
-    logic [4:0] outputs;
-    outputs = {rst, shr, shs, smp, busy};
+    logic [6:0] outputs;
+    outputs = {rst, shr, shs, smp, busy, en_cf1, en_cf2};
     checks++;
-    for (int bit_index = 0; bit_index < 5; bit_index++) begin
+    for (int bit_index = 0; bit_index < 7; bit_index++) begin
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
         unknown_outputs++;
         $display("unknown output bit %0d (%b) %s at %0t", bit_index, outputs, when, $time);
@@ -29,7 +30,8 @@ module sequencer_reset;
   endtask
 
   initial begin
-    // Power up with every input unknown, then assert reset between clock edges
+    // Power up with every input unknown, then assert reset between clock edges. The gain code
+    // stays unknown until a row is started, since only start samples it.
     #60 rst_n = 1'b0;
     #1 sample("just after reset asserted");
 
@@ -40,6 +42,7 @@ module sequencer_reset;
     start = 1'b0;
     @(negedge clk) rst_n = 1'b1;
     repeat (3) @(negedge clk) sample("idle after reset");
+    gain = 2'b01;
     start = 1'b1;
     repeat (120) @(negedge clk) sample("running");
 

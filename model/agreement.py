@@ -16,22 +16,38 @@ RAMP_DECK = spice.DECKS / "ramp.sp"
 PARAMETER_FILE = "kc_channel_model.params"
 SEQUENCER_NAME = "kc_sequencer.vvp"
 
-# Ramp of the agreement run, in the row timing of the channel bench
+# Ramp of the agreement run, in the row timing of the channel bench. Gains 2 and 8 take a
+# shorter ramp, which still reaches both ends and the middle of the swing.
+GAIN = 4
 STEPS = 9
-FULL_SCALE = 0.4
-LEAD_STEPS = (0.4, 0.2)
+SHORT_STEPS = 5
+FULL_SCALE = characterise.FULL_SWING / GAIN
+LEAD_SHARES = (1.0, 0.5)
 START = 2e-6
 ROW = 5e-6
 CLOCK = 50e-9
 STEP_CYCLE = 57
+EARLY_CYCLE = 59
 EDGE = 20e-9
 STOP_AFTER = 12 * CLOCK
 STEP_TOLERANCE = 1e-6
-FIELDS = ("step", "reset", "signal")
+FIELDS = ("step", "reset", "early", "signal")
+
+# Rows whose output step is smaller than this take no part in the early read's figure
+EARLY_LEAST_STEP = 0.1
+
+
+def full_scale(gain):
+    return characterise.FULL_SWING / gain
+
+
+def ramp_length(gain):
+    return STEPS if gain == GAIN else SHORT_STEPS
 
 
 def ramp_steps(steps=STEPS, full_scale=FULL_SCALE):
-    return [*LEAD_STEPS, *(full_scale * index / (steps - 1) for index in range(steps))]
+    return [*(share * full_scale for share in LEAD_SHARES),
+            *(full_scale * index / (steps - 1) for index in range(steps))]
 
 
 def read_ramp(path):
@@ -79,9 +95,11 @@ def compare(model, channel):
     cds = (model["signal"] - model["reset"]) - (channel["signal"] - channel["reset"])
     model_gain, _, model_inl = cds_fit(model)
     channel_gain, _, channel_inl = cds_fit(channel)
+    early_percent, early_row = early_read(model, channel)
     for index in range(len(model["step"])):
         progress(f"row {index}: step {channel['step'][index]:.4f} V, reset {differences['reset'][index] * 1e3:+.4f} mV, "
-                 f"signal {differences['signal'][index] * 1e3:+.4f} mV, model against transistors")
+                 f"signal {differences['signal'][index] * 1e3:+.4f} mV, CDS {cds[index] * 1e3:+.4f} mV, "
+                 f"model against transistors")
     return [
         ("error_mv", abs(differences[sample][row]) * 1e3),
         ("error_signed_mv", differences[sample][row] * 1e3),
@@ -90,6 +108,8 @@ def compare(model, channel):
         ("reset_error_mv", float(np.max(np.abs(differences["reset"]))) * 1e3),
         ("signal_error_mv", float(np.max(np.abs(differences["signal"]))) * 1e3),
         ("cds_error_mv", float(np.max(np.abs(cds))) * 1e3),
+        ("early_read_percent", early_percent),
+        ("early_read_row", early_row),
         ("gain", model_gain),
         ("inl_mv", model_inl * 1e3),
         ("channel_gain", channel_gain),
@@ -97,19 +117,36 @@ def compare(model, channel):
     ]
 
 
+def early_read(model, channel, least_step=EARLY_LEAST_STEP):
+    """Largest difference of the early read's rise above the reset sample, model against
+    transistors, in percent of the transistors' output step, over rows that step at least
+    least_step at the output; and its row."""
+    rise = {"model": model["early"] - model["reset"], "channel": channel["early"] - channel["reset"]}
+    output_step = channel["signal"] - channel["reset"]
+    rows = np.flatnonzero(np.abs(output_step) >= least_step)
+    if rows.size == 0:
+        raise MeasureError(f"no row steps the output by {least_step:g} V or more, so the early read compares nothing")
+    percent = np.abs(rise["model"][rows] - rise["channel"][rows]) / np.abs(output_step[rows]) * 100.0
+    worst = int(np.argmax(percent))
+    for row, value in zip(rows, percent):
+        progress(f"row {row}: early read {rise['model'][row]:.4f} V in the model, {rise['channel'][row]:.4f} V on "
+                 f"transistors, of a {output_step[row]:.4f} V step, {value:.2f} % apart")
+    return float(percent[worst]), int(rows[worst])
+
+
 def model_figures(model):
     gain, offset, inl = cds_fit(model)
     return [("gain", gain), ("offset_mv", offset * 1e3), ("inl_mv", inl * 1e3)]
 
 
-def run_model(folder, parameters, vdda, steps=STEPS, full_scale=FULL_SCALE):
+def run_model(folder, parameters, vdda, steps=STEPS, full_scale=FULL_SCALE, gain=GAIN):
     """Compile the model with the sequencer and run it over the ramp in Icarus."""
     folder = Path(folder).resolve()
     compiled = spice.compile_verilog(folder / "kc_model_ramp.vvp", "kc_model_ramp", [RAMP_BENCH, MODEL, spice.SEQUENCER])
     record = folder / "model_ramp.txt"
     record.unlink(missing_ok=True)
     command = ["vvp", "-n", str(compiled), f"+model_params={Path(parameters).resolve()}", f"+steps={steps}",
-               f"+full_scale={full_scale}", f"+vdda={vdda}", f"+record={record.resolve()}"]
+               f"+full_scale={full_scale}", f"+gain={gain}", f"+vdda={vdda}", f"+record={record.resolve()}"]
     progress(" ".join(command))
     log = folder / "model_ramp.log"
     with open(log, "w") as output:
@@ -120,7 +157,7 @@ def run_model(folder, parameters, vdda, steps=STEPS, full_scale=FULL_SCALE):
     return read_ramp(record)
 
 
-def ramp_deck(sequencer, steps=STEPS, full_scale=FULL_SCALE):
+def ramp_deck(sequencer, steps=STEPS, full_scale=FULL_SCALE, gain=GAIN):
     """The transistor ramp deck, with the step of every row written into the pixel source."""
     points = ["+ 0 0"]
     rows = ramp_steps(steps, full_scale)
@@ -131,7 +168,14 @@ def ramp_deck(sequencer, steps=STEPS, full_scale=FULL_SCALE):
         points.append(f"+ {(begin + ROW) * 1e9:.0f}n {-step:.9g} {(begin + ROW + EDGE) * 1e9:.0f}n 0")
     stop = START + len(rows) * ROW + STOP_AFTER
     text = RAMP_DECK.read_text()
+    enable1, enable2 = gain < 6, gain < 3
     replacements = {
+        "@GAIN@": str(gain),
+        "@EN1_LOWEST@": "0.9" if enable1 else "-9",
+        "@EN1_HIGHEST@": "9" if enable1 else "0.2",
+        "@EN2_LOWEST@": "0.9" if enable2 else "-9",
+        "@EN2_HIGHEST@": "9" if enable2 else "0.2",
+        "@EARLY@": str(EARLY_CYCLE),
         "@SEQUENCER@": sequencer,
         "@NEED@": str(spice.ROOT / "benches" / "need.sh"),
         "@STEPS@": "\n".join(points),
@@ -147,14 +191,14 @@ def ramp_deck(sequencer, steps=STEPS, full_scale=FULL_SCALE):
     return text
 
 
-def run_channel(folder, header, netlist, steps=STEPS, full_scale=FULL_SCALE):
+def run_channel(folder, header, netlist, steps=STEPS, full_scale=FULL_SCALE, gain=GAIN):
     """Simulate the transistor channel with its sequencer through d_cosim over the ramp."""
     folder = Path(folder)
 
     # ngspice lowercases the model's path, so the sequencer sits in the run folder under a
     # lowercase name and the deck names it relative to that folder
     spice.compile_verilog(folder / "ramp" / SEQUENCER_NAME, "kc_sequencer", [spice.SEQUENCER])
-    deck = spice.prepare_deck(RAMP_DECK, ramp_deck(SEQUENCER_NAME, steps, full_scale))
+    deck = spice.prepare_deck(RAMP_DECK, ramp_deck(SEQUENCER_NAME, steps, full_scale, gain))
     spice.simulate(folder / "ramp", "ramp", deck, header, netlist)
     return read_ramp(folder / "ramp" / "ramp.txt")
 
@@ -169,22 +213,40 @@ def supply_volts():
         raise spice.SimulationError(f"SIGNOFF_VDD = {value} is not a number") from None
 
 
+def setting(argument=None):
+    """The gain setting, from --gain or from signoff's SIGNOFF_GAIN (a row's at = {gain = N}), else 4."""
+    value = argument if argument is not None else os.environ.get("SIGNOFF_GAIN")
+    if value is None or value == "":
+        return GAIN
+    try:
+        gain = float(value)
+    except ValueError:
+        raise spice.SimulationError(f"gain {value} is not a number") from None
+    if gain not in characterise.GAINS:
+        raise spice.SimulationError(f"gain {value} is no setting; the settings are {', '.join(map(str, characterise.GAINS))}")
+    return int(gain)
+
+
 def measure(folder, arguments):
     header, netlist = spice.corner_inputs()
     vdda = supply_volts()
+    gain = setting(arguments.gain)
+    steps, scale = ramp_length(gain), full_scale(gain)
+    progress(f"gain {gain}: a ramp of {steps} steps to {scale:g} V")
 
     # Characterise the blocks, then run the model over the ramp
     parameters = folder / PARAMETER_FILE
-    characterise.characterise(folder / "characterise", parameters, header, netlist)
-    model = run_model(folder / "model", parameters, vdda)
+    characterise.characterise(folder / "characterise", parameters, header, netlist, gains=(gain,))
+    model = run_model(folder / "model", parameters, vdda, steps, scale, gain)
     if arguments.model_only:
         return model_figures(model)
-    channel = run_channel(folder / "channel", header, netlist)
+    channel = run_channel(folder / "channel", header, netlist, steps, scale, gain)
     return compare(model, channel)
 
 
 def options(parser):
     parser.add_argument("--model-only", action="store_true", help="print the model's CDS figures and skip the transistor ramp")
+    parser.add_argument("--gain", help="setting, 2, 4 or 8 (default: $SIGNOFF_GAIN, else 4)")
 
 
 def main(argv=None):

@@ -2,6 +2,7 @@ Supply coupling into the held sample at the bright level
 .include setup.spice
 
 .param gain=4
+.param step=0.375
 .param start=2u tclk=50n amplitude=10m period=2u ripple_start=5.5u periods=2
 .csparam start={start}
 .csparam amplitude={amplitude}
@@ -13,11 +14,11 @@ xsupplies quiet vddd 0 bench_supplies
 xvref vref 0 bench_vref
 xbias ibias 0 bench_bias
 
-* One row with SHS held closed for 200 cycles after a 0.4 V pixel step. The 20 mV square ripple
-* of 1 ns edges sits at its low level until ripple_start, then toggles every microsecond, so that
-* the hold settles at each supply level.
+* One row with SHS held closed for 200 cycles after a pixel step of 15/16 of full scale.
+* The 20 mV square ripple of 1 ns edges sits at its low level until ripple_start, then toggles
+* every microsecond, so that the hold settles at each supply level.
 xphases rst smp vddd 0 bench_phases start={start} shs_cycles=200 row=20u
-xpixel col 0 0 bench_pixel start={start} step=0.4 rowlogic=0 row=20u
+xpixel col 0 0 bench_pixel start={start} step={step} rowlogic=0 row=20u
 vripple vdda quiet pulse({-amplitude} {amplitude} {ripple_start} 1n 1n {period/2 - 1n} {period})
 xgain en_cf1 en_cf2 vddd 0 bench_gain gain={gain}
 xdut vdda vddd 0 ibias vref col hold rst smp en_cf1 en_cf2 kc_channel

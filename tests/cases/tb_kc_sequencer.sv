@@ -17,13 +17,16 @@ module sequencer_check #(
   input  logic go,
   output logic done,
   output int   failures,
-  output logic rst_n,
-  output logic start,
-  input  logic rst,
-  input  logic shr,
-  input  logic shs,
-  input  logic smp,
-  input  logic busy
+  output logic       rst_n,
+  output logic       start,
+  output logic [1:0] gain,
+  input  logic       rst,
+  input  logic       shr,
+  input  logic       shs,
+  input  logic       smp,
+  input  logic       busy,
+  input  logic       en_cf1,
+  input  logic       en_cf2
 );
 
   localparam int RST  = 0;
@@ -32,6 +35,12 @@ module sequencer_check #(
   localparam int SMP  = 3;
   localparam int BUSY = 4;
   localparam int TRACE_LENGTH = 4 * ROW_CYCLES + 64;
+
+  // Outputs while no row runs: RST alone, so the summing node is parked at the output
+  localparam logic [4:0] IDLE = 5'b00001;
+
+  // Feedback enables {en_cf2, en_cf1} after reset, for gain 4
+  localparam logic [1:0] RESET_ENABLES = 2'b01;
 
   logic [4:0] outputs;
   logic [4:0] trace [0:TRACE_LENGTH-1];
@@ -59,7 +68,7 @@ module sequencer_check #(
   function automatic logic [4:0] expected_at(int cycle, int rows);
     int phase;
     logic [4:0] value;
-    value = '0;
+    value = IDLE;
     if (cycle >= 0 && cycle < rows * ROW_CYCLES) begin
       phase       = cycle % ROW_CYCLES;
       value[RST]  = phase < RESET_END;
@@ -86,8 +95,22 @@ module sequencer_check #(
   end
 
   task automatic expect_idle(string where);
-    if (outputs !== 5'b0)
-      fail($sformatf("%s: outputs %b, expected all low", where, outputs));
+    if (outputs !== IDLE)
+      fail($sformatf("%s: outputs %b, expected %b (rst alone)", where, outputs, IDLE));
+  endtask
+
+  // Feedback enables of a gain code: 00 and 11 give 4, 01 gives 8, 10 gives 2
+  function automatic logic [1:0] enables_of(logic [1:0] code);
+    case (code)
+      2'b01:   return 2'b00;
+      2'b10:   return 2'b11;
+      default: return 2'b01;
+    endcase
+  endfunction
+
+  task automatic expect_enables(logic [1:0] expected, string where);
+    if ({en_cf2, en_cf1} !== expected)
+      fail($sformatf("%s: en_cf2 en_cf1 = %b, expected %b", where, {en_cf2, en_cf1}, expected));
   endtask
 
   task automatic apply_reset();
@@ -96,9 +119,11 @@ module sequencer_check #(
     rst_n = 1'b0;
     start = 1'b0;
     #1 expect_idle("reset asserted");
+    expect_enables(RESET_ENABLES, "reset asserted");
     repeat (3) begin
       @(negedge clk);
       expect_idle("during reset");
+      expect_enables(RESET_ENABLES, "during reset");
     end
     rst_n    = 1'b1;
     released = 1'b1;
@@ -170,9 +195,13 @@ module sequencer_check #(
         violations++;
         fail($sformatf("rst rises in cycle %0d less than a cycle after smp falls", index - 1));
       end
-      if ((current[RST] | current[SMP]) && !current[BUSY]) begin
+      if (current[SMP] && !current[BUSY]) begin
         violations++;
-        fail($sformatf("switch phase without busy in cycle %0d", index - 1));
+        fail($sformatf("smp without busy in cycle %0d", index - 1));
+      end
+      if (!current[RST] && !current[BUSY]) begin
+        violations++;
+        fail($sformatf("rst low while no row runs in cycle %0d", index - 1));
       end
     end
     if (violations == 0)
@@ -221,7 +250,7 @@ module sequencer_check #(
     $display("[%s] %s", NAME, label);
     @(negedge clk);
     trace[0] = outputs;
-    if (trace[0] !== 5'b0)
+    if (trace[0] !== IDLE)
       fail($sformatf("not idle before the run: %b", trace[0]));
     if (from_reset) begin
       rst_n    = 1'b1;
@@ -241,6 +270,52 @@ module sequencer_check #(
     check_windows(samples, rows);
   endtask
 
+  // Run one row for each gain code back to back. The code changes in SHS and again in the row's
+  // last cycle; only the code present when the next row begins may move the enables.
+  task automatic gain_rows();
+    logic [1:0] codes [4];
+    logic [1:0] expected;
+    int mismatches;
+    codes = '{2'b01, 2'b10, 2'b11, 2'b00};
+    $display("[%s] gain codes 01 10 11 00, each changed in SHS and set in the last cycle", NAME);
+    @(negedge clk);
+    gain  = codes[0];
+    start = 1'b1;
+    @(negedge clk);
+    for (int row = 0; row < 4; row++) begin
+      expected = enables_of(codes[row]);
+      mismatches = 0;
+      for (int cycle = 0; cycle < ROW_CYCLES; cycle++) begin
+        if ({en_cf2, en_cf1} !== expected || busy !== 1'b1) begin
+          mismatches++;
+          if (mismatches == 1)
+            fail($sformatf("code %b, row cycle %0d: en_cf2 en_cf1 = %b, busy %b, expected %b in a row",
+                           codes[row], cycle, {en_cf2, en_cf1}, busy, expected));
+        end
+        if (cycle == SHS_BEGIN + 2)
+          gain = codes[(row + 2) % 4];
+        if (cycle == ROW_CYCLES - 1) begin
+          if (row < 3) begin
+            gain = codes[row + 1];
+          end else begin
+            gain  = 2'b10;
+            start = 1'b0;
+          end
+        end
+        @(negedge clk);
+      end
+      if (mismatches == 0)
+        $display("[%s]   code %b gives en_cf2 en_cf1 = %b through its row: ok", NAME, codes[row], expected);
+    end
+
+    // Hold the last setting while idle, whatever the code
+    repeat (3) begin
+      expect_idle("idle after the gain rows");
+      expect_enables(enables_of(codes[3]), "idle after the gain rows");
+      @(negedge clk);
+    end
+  endtask
+
   task automatic reset_mid_row();
     $display("[%s] asynchronous reset in the middle of SHR", NAME);
     @(negedge clk);
@@ -252,6 +327,7 @@ module sequencer_check #(
     // Assert reset a quarter period away from any clock edge
     #12.5 rst_n = 1'b0;
     #1 expect_idle("asynchronous reset in SHR");
+    expect_enables(RESET_ENABLES, "asynchronous reset in SHR");
     repeat (3) begin
       @(negedge clk);
       expect_idle("reset held with start high");
@@ -263,6 +339,7 @@ module sequencer_check #(
     done     = 1'b0;
     rst_n    = 1'b0;
     start    = 1'b0;
+    gain     = 2'b00;
     wait (go);
     $display("[%s] row of %0d cycles", NAME, ROW_CYCLES);
 
@@ -271,6 +348,7 @@ module sequencer_check #(
     run_rows("one-cycle start pulse", 1, 1, 1'b0);
     run_rows("start held until the last cycle of the first row", 1, ROW_CYCLES, 1'b0);
     run_rows("start held through the second row boundary", 2, ROW_CYCLES + 1, 1'b0);
+    gain_rows();
     reset_mid_row();
     run_rows("reset released with start high", 1, ROW_CYCLES / 3, 1'b1);
 
@@ -307,22 +385,27 @@ module tb_kc_sequencer #(
   int   total;
 
   logic default_rst_n, default_start;
-  logic default_rst, default_shr, default_shs, default_smp, default_busy;
+  logic [1:0] default_gain;
+  logic default_rst, default_shr, default_shs, default_smp, default_busy, default_en_cf1, default_en_cf2;
   logic long_rst_n, long_start;
-  logic long_rst, long_shr, long_shs, long_smp, long_busy;
+  logic [1:0] long_gain;
+  logic long_rst, long_shr, long_shs, long_smp, long_busy, long_en_cf1, long_en_cf2;
 
   always #(CLOCK_PERIOD / 2) clk = ~clk;
 
   // Check the defaults against the row table
   kc_sequencer default_sequencer (
-    .clk   (clk),
-    .rst_n (default_rst_n),
-    .start (default_start),
-    .rst   (default_rst),
-    .shr   (default_shr),
-    .shs   (default_shs),
-    .smp   (default_smp),
-    .busy  (default_busy)
+    .clk    (clk),
+    .rst_n  (default_rst_n),
+    .start  (default_start),
+    .gain   (default_gain),
+    .rst    (default_rst),
+    .shr    (default_shr),
+    .shs    (default_shs),
+    .smp    (default_smp),
+    .busy   (default_busy),
+    .en_cf1 (default_en_cf1),
+    .en_cf2 (default_en_cf2)
   );
 
   sequencer_check #(
@@ -342,11 +425,14 @@ module tb_kc_sequencer #(
     .failures (default_failures),
     .rst_n    (default_rst_n),
     .start    (default_start),
+    .gain     (default_gain),
     .rst      (default_rst),
     .shr      (default_shr),
     .shs      (default_shs),
     .smp      (default_smp),
-    .busy     (default_busy)
+    .busy     (default_busy),
+    .en_cf1   (default_en_cf1),
+    .en_cf2   (default_en_cf2)
   );
 
   // Check a longer row with longer windows
@@ -358,14 +444,17 @@ module tb_kc_sequencer #(
     .RESET_CONVERT_CYCLES (LONG_RESET_CONVERT_CYCLES),
     .SHS_CYCLES           (LONG_SHS_CYCLES)
   ) long_sequencer (
-    .clk   (clk),
-    .rst_n (long_rst_n),
-    .start (long_start),
-    .rst   (long_rst),
-    .shr   (long_shr),
-    .shs   (long_shs),
-    .smp   (long_smp),
-    .busy  (long_busy)
+    .clk    (clk),
+    .rst_n  (long_rst_n),
+    .start  (long_start),
+    .gain   (long_gain),
+    .rst    (long_rst),
+    .shr    (long_shr),
+    .shs    (long_shs),
+    .smp    (long_smp),
+    .busy   (long_busy),
+    .en_cf1 (long_en_cf1),
+    .en_cf2 (long_en_cf2)
   );
 
   sequencer_check #(
@@ -385,11 +474,14 @@ module tb_kc_sequencer #(
     .failures (long_failures),
     .rst_n    (long_rst_n),
     .start    (long_start),
+    .gain     (long_gain),
     .rst      (long_rst),
     .shr      (long_shr),
     .shs      (long_shs),
     .smp      (long_smp),
-    .busy     (long_busy)
+    .busy     (long_busy),
+    .en_cf1   (long_en_cf1),
+    .en_cf2   (long_en_cf2)
   );
 
   // Run the two parameter sets one after the other
