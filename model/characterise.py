@@ -381,8 +381,10 @@ def read_parameters(path):
         given = [name for name in names if name in values]
         if not given:
             continue
-        missing += [name for name in names if name not in values]
-        settings[gain] = {name: values[setting_name(gain, name)] for name in SETTING}
+        lacking = [name for name in names if name not in values]
+        missing += lacking
+        if not lacking:
+            settings[gain] = {name: values[setting_name(gain, name)] for name in SETTING}
     if missing:
         raise MeasureError(f"{path}: no value for {', '.join(missing)}")
     if not settings:

@@ -8,6 +8,7 @@ module kc_model_ramp;
   localparam real ROW_NS = 5000.0;
   localparam real START_NS = 2000.0;
   localparam real EDGE_NS = 20.0;
+  localparam real COLUMN_TAU_NS = 10.0;
   localparam real PIXEL_LEVEL_V = 2.2;
   localparam int STEP_CYCLE = 57;
   localparam int RESET_READ_CYCLE = 55;
@@ -76,7 +77,10 @@ module kc_model_ramp;
   // 20 MHz clock, rising at every multiple of 50 ns
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
-  always #1 col = column_at($realtime);
+  // Drive the column through the pixel's 5 kOhm into the 2 pF column line, as the transistor
+  // bench does, so that the early read sees the same edge. Cs adds little to this load while the
+  // summing node follows the edge, since the loop is five to eight times slower.
+  always #1 col = column_at($realtime) + (col - column_at($realtime)) * $exp(-1.0 / COLUMN_TAU_NS);
 
   initial begin
     if (!$value$plusargs("steps=%d", steps) || steps < 2)

@@ -42,7 +42,10 @@ def linearity(rows):
 
 def run_corner(runs, work, corner, steps):
     parameters = Path(runs) / "spec" / BENCH / corner / agreement.PARAMETER_FILE
-    quiet = characterise.read_parameters(parameters)["vdda_quiet_v"]
+    _, settings = characterise.read_parameters(parameters)
+    if agreement.GAIN not in settings:
+        raise MeasureError(f"{parameters}: gain {agreement.GAIN} is not characterised")
+    quiet = settings[agreement.GAIN]["vdda_quiet_v"]
     progress(f"{corner}: running the model over {steps} steps from {parameters}")
     rows = agreement.run_model(Path(work) / corner, parameters, quiet, steps=steps, full_scale=FULL_SCALE)
     result = linearity(rows)

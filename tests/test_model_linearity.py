@@ -47,11 +47,21 @@ def test_one_row_displaced(row):
 
 
 def test_parameter_reader():
-    values = characterise.read_parameters(CASES / "model_params_flat.params")
-    assert list(values) == list(characterise.PARAMETERS)
-    assert values["ideal_gain"] == 4.0
-    assert values["pedestal_dark_v"] == -0.0002
-    assert values["vdda_quiet_v"] == 3.3
+    shared, settings = characterise.read_parameters(CASES / "model_params_flat.params")
+    assert list(shared) == list(characterise.SHARED)
+    assert list(settings) == [4]
+    assert list(settings[4]) == list(characterise.SETTING)
+    assert settings[4]["ideal_gain"] == 4.0
+    assert settings[4]["pedestal_dark_v"] == -0.0002
+    assert settings[4]["vdda_quiet_v"] == 3.3
+
+
+def test_parameter_reader_with_two_settings():
+    _, settings = characterise.read_parameters(CASES / "model_params_two.params")
+    assert sorted(settings) == [4, 8]
+    assert settings[8]["ideal_gain"] == 8.0
+    assert settings[8]["loop_gain_mid"] == 500.0
+    assert settings[4]["loop_gain_mid"] == 1000.0
 
 
 def test_record_at_every_corner(tmp_path):
@@ -80,9 +90,9 @@ def test_record_at_every_corner(tmp_path):
 # Bad input
 
 @pytest.mark.parametrize("name, message", [
-    ("missing", "no value for tau_hold_ns"),
-    ("unknown", "unknown parameter slew_fall_v_per_ns"),
-    ("repeated", "tau_ns is given twice"),
+    ("missing", "no value for gain4.tau_hold_ns"),
+    ("unknown", "unknown parameter gain4.slew_fall_v_per_ns"),
+    ("repeated", "gain4.tau_ns is given twice"),
     ("garbled", "line 10 is not 'name = value'"),
     ("absent", "cannot read"),
 ])

@@ -42,8 +42,8 @@ def compiled(tmp_path_factory):
     return output
 
 
-def simulate(compiled, parameters):
-    command = [tool("vvp"), "-n", str(compiled), f"+model_params={CASES / parameters}"]
+def simulate(compiled, parameters, *options):
+    command = [tool("vvp"), "-n", str(compiled), f"+model_params={CASES / parameters}", *options]
     print("running " + " ".join(command), flush=True)
     result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_SECONDS)
     print(result.stdout + result.stderr, flush=True)
@@ -85,6 +85,7 @@ def test_settled_output(compiled, parameters, loop_gain):
     assert result["held"] == pytest.approx(expected + pedestal(expected), abs=1e-7)
     assert result["coupled_out"] == pytest.approx(expected + COUPLING * SUPPLY_STEP, abs=1e-7)
     assert result["held_after_supply"] == pytest.approx(result["held"], abs=1e-12)
+    assert result["setting_errors"] == 0
 
 
 def test_flat_loop_gain_in_closed_form(compiled):
@@ -92,13 +93,30 @@ def test_flat_loop_gain_in_closed_form(compiled):
     assert result["settled_out"] == pytest.approx(RESET_LEVEL + IDEAL_GAIN * FALL / (1 + 1 / 1000.0), abs=1e-7)
 
 
+def test_second_setting_and_its_flag(compiled):
+    result = printed(simulate(compiled, "model_params_two.params", "+second_setting"))
+    expected = 0.895 + 8.0 * 0.1 / (1 + 1 / 500.0)
+    print(f"gain 8 output {result['settled_out_second']:.9f} V, closed form {expected:.9f} V", flush=True)
+    assert result["gain_second"] == 8
+    assert result["settled_out_second"] == pytest.approx(expected, abs=1e-7)
+    assert result["setting_errors_inside_rst"] == 0
+    assert result["setting_errors_outside_rst"] == 1
+
+
+def test_uncharacterised_setting_stops_the_run(compiled):
+    result = simulate(compiled, "model_params_flat.params", "+second_setting")
+    assert result.returncode != 0
+    assert "gain 8 amplifies" in result.stdout + result.stderr
+    assert "settled_out_second" not in result.stdout
+
+
 # Bad parameter files
 
 @pytest.mark.parametrize("parameters, message", [
     ("model_params_missing.params", "parameters missing"),
-    ("model_params_unknown.params", "unknown parameter slew_fall_v_per_ns"),
-    ("model_params_repeated.params", "tau_ns is given twice"),
-    ("model_params_garbled.params", "unreadable line: tau_ns = 50 ns"),
+    ("model_params_unknown.params", "unknown parameter gain4.slew_fall_v_per_ns"),
+    ("model_params_repeated.params", "gain4.tau_ns is given twice"),
+    ("model_params_garbled.params", "unreadable line: gain4.tau_ns = 50 ns"),
     ("model_params_absent.params", "cannot open"),
 ], ids=["missing", "unknown", "repeated", "garbled", "absent"])
 def test_bad_parameters_stop_the_run(compiled, parameters, message):

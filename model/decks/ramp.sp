@@ -42,7 +42,7 @@ set num_threads=1
 
 * Stop if the sequencer is missing, because Icarus can hang on a file that it cannot open
 shell sh @NEED@ @SEQUENCER@
-save v(hold) v(steps) v(en_cf1) v(en_cf2)
+save v(hold) v(steps) v(rst) v(smp) v(en_cf1) v(en_cf2)
 tran 1n @STOP@ uic
 
 * Stop unless the sequencer moved both phases, because a d_cosim whose model does not load
