@@ -14,7 +14,7 @@ LAYOUT := build/layout/kc_opamp.gds
 FLOW := build/flow/figures.txt
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all deps size sizer-record netlist layout layout-png flow channel crossings linearity plots test check pending clean
+.PHONY: all deps size sizer-record netlist layout layout-png flow channel crossings linearity budget plots test check pending clean
 
 all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED) $(LAYOUT) $(FLOW)
 
@@ -91,6 +91,14 @@ linearity: $(LAYOUT)
 	status=0; $(LINEARITY_SIM) || status=1; \
 	$(LINEARITY_RECORD) --command "$(LINEARITY_SIM)" --command "$(LINEARITY_RECORD)" || status=1; \
 	exit $$status
+
+# the systematic error budget from every corner's parameter file, outside CI; writes doc/budget.md
+BUDGET_RUNS := build/budget/runs
+BUDGET_SIM := $(SIGNOFF) sim $(CONFIG) model_gain -j 2 --out $(BUDGET_RUNS)
+BUDGET_RECORD := $(PYTHON) -m model.budget $(BUDGET_RUNS) --record doc/budget.md
+budget: $(LAYOUT)
+	$(BUDGET_SIM)
+	$(BUDGET_RECORD) --command "$(BUDGET_SIM)" --command "$(BUDGET_RECORD)"
 
 # datasheet plots from the last signoff run (needs matplotlib)
 plots:

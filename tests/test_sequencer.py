@@ -161,7 +161,7 @@ def test_synthesis_has_registered_outputs_and_no_latch(tmp_path):
     assert not [kind for kind in cell_types if "LATCH" in kind.upper()], cell_types
 
     # Require a flip-flop behind every output
-    for name in ("rst", "shr", "shs", "smp", "busy"):
+    for name in ("rst", "shr", "shs", "smp", "busy", "en_cf1", "en_cf2"):
         port = module["ports"][name]
         assert port["direction"] == "output"
         for bit in port["bits"]:

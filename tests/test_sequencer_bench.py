@@ -59,7 +59,7 @@ def test_bench_passes(tmp_path):
     assert result.returncode == 0, result.stderr[-4000:]
     assert figure(result.stdout, "unknown_outputs") == 0
     assert figure(result.stdout, "failures") == 0, result.stderr[-4000:]
-    assert "10 rows seen of 10 planned, 10 CDS results" in result.stderr
+    assert "15 rows seen of 15 planned, 15 CDS results" in result.stderr
 
 
 def test_garbled_parameters_fail(tmp_path):
