@@ -64,33 +64,50 @@ The values come from `python3 -m model.characterise --gains 2,4,8` at tt, with t
 
 ## Benches
 
-Two command benches in signoff/kohl_column.toml run the characterisation at each corner. `model` (`python3 -m model.agreement`) then runs the model with the sequencer in Icarus and the transistor channel with the sequencer through d_cosim (model/decks/ramp.sp) over the same ramp on a quiet supply. The ramp has two lead-in rows of 0.4 and 0.2 V, then nine rows that step the column from 0 to 0.4 V. Every sample is read 10 ns before its conversion window ends, as in the channel bench. `model_gain` (`--model-only`) runs the model alone and is the short bench behind the model's planted fault.
+Two command benches in signoff/kohl_column.toml run the characterisation at each corner, for the setting that a row names with `at = {gain = N}` (`$SIGNOFF_GAIN`, gain 4 when none is named). `model` (`python3 -m model.agreement`) then runs the model with the sequencer in Icarus and the transistor channel with the sequencer through d_cosim (model/decks/ramp.sp) over the same ramp on a quiet supply, with the sequencer's gain code set to the setting. The ramp has two lead-in rows of full scale and half of it, then rows that step the column from 0 to full scale: nine at gain 4, and five at gains 2 and 8 to save run time. The settled samples are read 10 ns before each conversion window ends, as in the channel bench, and the early read is taken at cycle 59, 100 ns after the pixel step begins, while the output still moves. The model's testbench drives its column through the 10 ns of the pixel's 5 kOhm into the 2 pF column line, as the transistor bench does. `model_gain` (`--model-only`) runs the model alone and is the short bench behind the model's gain row and the linearity and budget records.
 
 | Figure | Bench | Meaning |
 |---|---|---|
 | error_mv | model | Largest difference between the model's and the transistors' held samples, reset or signal, over the ramp |
 | reset_error_mv, signal_error_mv | model | The same for each kind of sample |
-| cds_error_mv | model | Largest difference of the CDS results (signal minus reset) |
+| cds_error_mv | model | Largest difference of the CDS results (signal minus reset), at the output |
+| early_read_percent | model | Largest difference of the early read's rise above the reset sample, in percent of the transistors' output step, over rows that step the output by 0.1 V or more |
 | gain, inl_mv | model, model_gain | The model's CDS gain and largest residual from its least-squares line |
 | channel_gain, channel_inl_mv | model | The same for the transistors |
 
-The row model_agreement holds error_mv to 2 mV at every corner. The project's row model_gain holds the model's CDS gain to the channel_gain limits, 3.92 to 4.08.
+| Row | Figure | Limit | Setting |
+|---|---|---|---|
+| model_agreement | error_mv | at most 2 mV | 4 |
+| model_gain | gain (model_gain) | 3.92 to 4.08 | 4 |
+| model_cds_error, model_cds_error_gain2, model_cds_error_gain8 | cds_error_mv | at most 0.5 mV | 4, 2, 8 |
+| model_early_read, model_early_read_gain2, model_early_read_gain8 | early_read_percent | at most 5 % | 4, 2, 8 |
 
-The figures below come from `signoff sim signoff/kohl_column.toml model --corner C`, run one corner at a time at revision f67784a, with the op-amp core extracted from its layout and the switches, level shifters and capacitor network from their schematics. Each run took 2.4 to 3.0 minutes on one core.
+The model no longer reproduces any point of the ramp by construction. Its gain is Cs/Cf from the AC run, and its finite-gain error comes from the open-loop and feedback runs, so the CDS rows test the loop gain (a loop gain taken as infinite moves the full-scale CDS result by about 0.9 mV at gain 4). The early read tests the settling time constant and the slew rate, which the settled samples cannot see.
 
-| Corner | error_mv | Worst sample | cds_error_mv | Model gain | Channel gain | Run time |
-|---|---|---|---|---|---|---|
-| tt | 0.107 | signal, 0.15 V step | 0.096 | 3.9983 | 3.9981 | 144 s |
-| ss_hot | 0.094 | signal, 0.25 V step | 0.089 | 3.9980 | 3.9978 | 155 s |
-| ss_cold | 0.095 | signal, 0.25 V step | 0.087 | 3.9984 | 3.9982 | 179 s |
-| ff_cold | 0.145 | signal, 0.15 V step | 0.133 | 3.9985 | 3.9983 | 157 s |
-| ff_hot | 0.115 | signal, 0.25 V step | 0.115 | 3.9981 | 3.9978 | 152 s |
+The figures below come from `signoff sim signoff/kohl_column.toml model --corner C` (with `--at gain=2` or `--at gain=8` where named) at revision 4bbafc2, with the op-amp core extracted from its layout and the switches, level shifters and capacitor network from their schematics. The other three corners were not run.
 
-The whole sign-off run at revision 7d92738 gave the same figures to the digits shown, and its model_gain bench gave 3.9980 (ss_hot) to 3.9985 (ff_cold). The reset samples agree within 0.012 mV at every corner. What remains in the signal samples is a bow of the transistor channel (its INL is 0.05 to 0.09 mV) that the model's linear pedestal and piecewise-linear loop gain do not carry.
+| Corner | Gain | error_mv | cds_error_mv | early_read_percent | Model gain | Channel gain | Run time |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.151 | 0.133 | 0.90 (see below) | 3.9982 | 3.9981 | 208 s |
+| tt | 2 | 0.112 | 0.105 | 12.34, missed | 1.9996 | 1.9996 | 151 s |
+| tt | 8 | 0.129 | 0.106 | 0.65 (see below) | 7.9925 | 7.9926 | 150 s |
+| ss_hot | 4 | 0.150 | 0.157 | 0.69 | 3.9977 | 3.9979 | 209 s, three settings at once |
+| ss_hot | 2 | 0.098 | 0.100 | 13.34, missed | 1.9995 | 1.9995 | as above |
+| ss_hot | 8 | 0.258 | 0.263 | 0.72 | 7.9905 | 7.9914 | as above |
 
-## Planted fault
+At tt, gains 4 and 8 ran before the model's testbench drove its column through the pixel's source resistance, and gave 4.65 % and 5.17 ([failures/model-early-read-column-edge.md](failures/model-early-read-column-edge.md)). The figures shown for them are the model's runs with the column's lag against the same transistor runs. The ss_hot runs and the tt run at gain 2 include the lag.
 
-tests/faults/sampling_unit_short.patch draws the fourth Cs unit 16.2 um long instead of 18.2 um. The characterised ideal gain follows the short unit, and the model's CDS gain falls below the 3.92 of the model_gain row. It was checked with the patch applied to a copy of the project, by `signoff sim signoff/kohl_column.toml model_gain` at tt and at ss_hot, which gave 3.8888 and 3.8885 against 3.9983 and 3.9980 without the patch. The other three corners were not run with the patch.
+The early read misses at gain 2. At the full-scale row the transistors' output rises to 1.30 V (tt) and 1.12 V (ss_hot) of 1.6 V by the read, and the model to 1.50 V and 1.34 V. The rise slows near the top of the swing, where the loop at gain 2 is fast enough for the slew limit to set the waveform, and the model carries a single slew rate, the steepest 10 ns chord of its step run. The row stands in signoff/pending.
+
+## Planted faults
+
+tests/faults/sampling_unit_short.patch draws the fourth Cs unit 2.91 um long instead of 12.91 um. The capacitor ratio follows the short unit, and the model's CDS gain falls below the 3.92 of the model_gain row. The patch was rebased onto the 0.25 pF units and was not run again on them.
+
+tests/faults/loop_gain_power_ratio.patch is a slip in the characterisation: the open-loop gain is converted from decibels as a power ratio. The model then carries almost no finite-gain error, so its gain stays within the channel limits and the sequencer bench still passes, while its CDS results part from the transistors'. Only the agreement rows can catch it, and model_cds_error does. With the patch applied to a copy of the project, `signoff sim` at tt gave model_cds_error 0.836 mV against 0.5 (0.133 mV without the patch), model_agreement 0.818 mV against 2, model_early_read 0.87 %, model_gain 4.0004 and a sequencer bench of 14200 checks with no failure. The other corners were not run with the patch.
+
+## Error budget
+
+`make budget` runs the model_gain bench at every corner and writes [budget.md](budget.md) with `python3 -m model.budget` from the parameter files that it leaves in build/budget/runs. Each term is the error of one full-scale CDS result at the output: Cs/Cf against the nominal gain, the finite-gain integral, the pedestal line over the output step and the supply coupling times the 20 mV ripple.
 
 ## Linearity
 
