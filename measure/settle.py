@@ -69,18 +69,22 @@ def measure(folder, arguments=None):
 
     # The late run moves a row-logic edge to the latest cycle allowed, and only its sample counts
     if arguments is not None and arguments.late:
+        window = read_scalars(limits_path, ["late_window_ns"])["late_window_ns"]
+        if window <= 0:
+            raise MeasureError(f"{limits_path}: late_window_ns must be positive")
         late = read_dat(folder / "settle_late.dat", scale="time")
         if not (late.scale[0] <= end <= late.scale[-1]):
             raise MeasureError(f"{late.path}: run from {late.scale[0]:.4g} s to {late.scale[-1]:.4g} s does not reach t_end")
         late_error = np.interp(end, late.scale, late.real("v(hold)")) - final
         progress(f"late-edge run: v(hold) is {late_error * 1e3:.4f} mV from its final value at t_end")
-        figures.append(("late_error_mv", abs(late_error) * 1e3))
+        figures += [("late_error_mv", abs(late_error) * 1e3), ("late_window_ns", window)]
     return figures
 
 
 def options(parser):
     parser.add_argument("--late", action="store_true",
-                        help="also read settle_late.dat and print late_error_mv, its distance from the final value at t_end")
+                        help="also read settle_late.dat and print late_error_mv, its distance from the final value at t_end, "
+                             "and late_window_ns, the edge-free window before t_end that the deck gave the run")
 
 
 def main(argv=None):

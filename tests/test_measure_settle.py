@@ -12,6 +12,7 @@ T_END = 3e-6
 T_FINAL = 8e-6
 FINAL = 1.65
 BAND = 1e-3
+LATE_WINDOW_NS = 350.0
 
 
 RUNNER = MeasureRunner("settle")
@@ -38,7 +39,7 @@ def write_case(folder, error, t_mid=T_MID, t_end=T_END, step=1e-9):
     reference_time = uneven_time(10e-6, 5e-9)
     centre = 0.5 * (T_FINAL + reference_time[-1])
     write_dat(folder / "settle_ref.dat", reference_time, FINAL + 2e-3 * (reference_time - centre) / 1e-6)
-    (folder / "settle.txt").write_text(f"t_mid = {t_mid:e}\nt_end = {t_end:e}\nt_final = {T_FINAL:e}\n")
+    (folder / "settle.txt").write_text(f"t_mid = {t_mid:e}\nt_end = {t_end:e}\nt_final = {T_FINAL:e}\nlate_window_ns = {LATE_WINDOW_NS:e}\n")
 
 
 def exponential(step, tau):
@@ -123,7 +124,17 @@ def test_late_edge_error(tmp_path, height):
     write_dat(tmp_path / "settle_late.dat", time, FINAL + kick)
     result = figures(run_module(tmp_path, "--late"))
     assert result["late_error_mv"] == pytest.approx(abs(height) * 1e3, rel=1e-3)
+    assert result["late_window_ns"] == LATE_WINDOW_NS
     assert result["settled"] == 1
+
+
+def test_late_window_missing(tmp_path):
+    write_case(tmp_path, exponential(1.6, 0.1e-6))
+    time = uneven_time(T_END + 1e-6, 1e-9)
+    write_dat(tmp_path / "settle_late.dat", time, np.full_like(time, FINAL))
+    path = tmp_path / "settle.txt"
+    path.write_text(path.read_text().replace("late_window_ns", "window_ns"))
+    assert_fails(run_module(tmp_path, "--late"), "settle.txt: no value for late_window_ns")
 
 
 def test_late_run_missing(tmp_path):
