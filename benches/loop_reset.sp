@@ -26,6 +26,11 @@ xoa vdda 0 ibias vref fwd out kc_opamp
 .nodeset v(out)=0.9 v(ret)=0.9 v(fwd)=0.9
 .control
 set num_threads=1
+
+* Only the dark level is run. In RST the reset switch ties out to the summing node, so out sits
+* at vref with the pair's inputs. Out at 2.5 V would put both inputs at 2.5 V, beyond the PMOS
+* pair's common-mode range, which no row ever asks of the loop.
+set loop_level = dark
 .include operating_point.inc
 .include double_injection.inc
 .endc

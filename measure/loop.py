@@ -1,5 +1,8 @@
 # Loop phase margin
 
+import argparse
+import re
+
 import numpy as np
 
 from measure.data import MeasureError, progress, read_dat, run
@@ -58,8 +61,8 @@ def read_run(path):
     return run_data
 
 
-def measure(folder, arguments=None):
-    voltage_path, current_path = folder / VOLTAGE_FILE, folder / CURRENT_FILE
+def level_margin(folder, voltage_name, current_name):
+    voltage_path, current_path = folder / voltage_name, folder / current_name
     progress(f"reading {voltage_path} and {current_path}")
     voltage_run, current_run = read_run(voltage_path), read_run(current_path)
 
@@ -76,12 +79,44 @@ def measure(folder, arguments=None):
     if not np.any(current_run["i(vprobe)"]) and not np.any(current_run["v(ret)"]):
         raise MeasureError(f"{current_path}: i(vprobe) and v(ret) are zero, no current injection")
 
-    margin, crossing = worst_margin(frequency, loop_gain(voltage_run, current_run))
-    return [("pm_deg", margin), ("ugf_hz", crossing)]
+    return worst_margin(frequency, loop_gain(voltage_run, current_run))
+
+
+def measure(folder, arguments=None):
+    levels = arguments.levels if arguments is not None else None
+    if not levels:
+        margin, crossing = level_margin(folder, VOLTAGE_FILE, CURRENT_FILE)
+        return [("pm_deg", margin), ("ugf_hz", crossing)]
+
+    # Take the worse margin over the output levels
+    found = {}
+    for level in levels:
+        stem = f"{{}}_{level}.dat"
+        found[level] = level_margin(folder, stem.format("loop_v"), stem.format("loop_i"))
+        progress(f"{level}: phase margin {found[level][0]:.2f} deg at {found[level][1]:.4g} Hz")
+    worst = min(levels, key=lambda level: found[level][0])
+    progress(f"worst level: {worst}")
+    figures = [("pm_deg", found[worst][0]), ("ugf_hz", found[worst][1])]
+    for level in levels:
+        figures += [(f"pm_{level}_deg", found[level][0]), (f"ugf_{level}_hz", found[level][1])]
+    return figures
+
+
+def level_names(text):
+    names = text.split(",")
+    if any(not re.fullmatch(r"[a-z][a-z0-9]*", name) for name in names) or len(set(names)) != len(names):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of distinct lowercase names with commas between them")
+    return names
+
+
+def options(parser):
+    parser.add_argument("--levels", type=level_names,
+                        help="output levels, with commas between them; reads loop_v_LEVEL.dat and loop_i_LEVEL.dat "
+                             "for each and prints the worst margin as pm_deg")
 
 
 def main(argv=None):
-    return run("measure.loop", "Phase margin from a double-injection loop probe.", measure, argv)
+    return run("measure.loop", "Phase margin from a double-injection loop probe.", measure, argv, options)
 
 
 if __name__ == "__main__":

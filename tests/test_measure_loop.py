@@ -56,12 +56,13 @@ def known_crossing(values):
     return low, 180.0 + np.degrees(np.angle(known_gain(low, values)))
 
 
-def write_loop(folder, frequency, gain):
+def write_loop(folder, frequency, gain, level=None):
     # Split 1 / (1 + T) evenly between the two runs
     share = 0.5 / (1.0 + gain)
     voltage = {"v(fwd)": share, "v(ret)": share - 1.0, "i(vprobe)": -share * 1e-3}
     current = {"v(fwd)": 1e3 * share, "v(ret)": 1e3 * share, "i(vprobe)": -share}
-    for name, run_data in (("loop_v.dat", voltage), ("loop_i.dat", current)):
+    suffix = f"_{level}" if level else ""
+    for name, run_data in ((f"loop_v{suffix}.dat", voltage), (f"loop_i{suffix}.dat", current)):
         columns = [frequency]
         for vector in run_data.values():
             columns += [vector.real, vector.imag]
@@ -165,6 +166,45 @@ def test_crossing_list_is_complete():
     gain = piecewise_gain(frequency, [(1e3, 40, -90), (1e5, 0, -140), (1e6, -10, -120), (1e7, 0, -100), (1e8, 10, -110), (1e9, -10, -120)])
     found = loop.crossings(frequency, gain)
     assert [round(margin, 6) for margin, _ in found] == [40.0, 80.0, 65.0]
+
+
+# Output levels
+
+def margin_gain(frequency, margin, crossing):
+    return piecewise_gain(frequency, [(1e3, 60, -90), (crossing, 0, margin - 180), (1e9, -60, -200)])
+
+
+@pytest.mark.parametrize("margins", [(80.0, 62.0), (62.0, 80.0)], ids=["bright_worse", "dark_worse"])
+def test_worse_level(tmp_path, margins):
+    frequency = np.logspace(3, 9, 601)
+    crossings = {"dark": 1e7, "bright": 1e6}
+    for level, margin in zip(("dark", "bright"), margins):
+        write_loop(tmp_path, frequency, margin_gain(frequency, margin, crossings[level]), level)
+    result = figures(run_module(tmp_path, "--levels", "dark,bright"))
+    worst = "dark" if margins[0] < margins[1] else "bright"
+    assert result["pm_deg"] == pytest.approx(min(margins), abs=1e-6)
+    assert result["ugf_hz"] == pytest.approx(crossings[worst], rel=1e-5)
+    assert result["pm_dark_deg"] == pytest.approx(margins[0], abs=1e-6)
+    assert result["pm_bright_deg"] == pytest.approx(margins[1], abs=1e-6)
+
+
+def test_missing_level(tmp_path):
+    frequency = np.logspace(3, 9, 601)
+    write_loop(tmp_path, frequency, margin_gain(frequency, 70.0, 3e6), "dark")
+    assert_fails(run_module(tmp_path, "--levels", "dark,bright"), "loop_v_bright.dat: cannot read")
+
+
+def test_untagged_files_are_not_a_level(tmp_path):
+    frequency = np.logspace(3, 9, 601)
+    write_loop(tmp_path, frequency, margin_gain(frequency, 70.0, 3e6))
+    assert_fails(run_module(tmp_path, "--levels", "dark"), "loop_v_dark.dat: cannot read")
+
+
+@pytest.mark.parametrize("text", ["dark,", "dark,dark", "Dark", "dark bright"])
+def test_bad_level_list(tmp_path, text):
+    result = run_module(tmp_path, "--levels", text)
+    assert result.returncode != 0
+    assert "not a list of distinct lowercase names" in result.stderr
 
 
 # Bad input
