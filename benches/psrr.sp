@@ -11,6 +11,10 @@ Analog-supply rejection at 1 MHz
 .csparam amplitude={amplitude}
 .csparam period={period}
 
+* The bright level is the setting's full-scale pixel step, 1.6 V at the output
+.param full_scale={1.6/gain}
+.csparam full_scale={full_scale}
+
 xsupplies quiet vddd 0 bench_supplies
 xvref vref 0 bench_vref
 xbias ibias 0 bench_bias
@@ -62,7 +66,7 @@ alterparam ripple_start=2u
 * quiet row is the reference for every rippled row of its level, because RST clears the
 * network each row and SHR overwrites the hold, so the rows of a quiet run repeat (eight
 * quiet dark rows at tt gave one CDS result to within 0.1 uV).
-foreach step 0 0.4
+foreach step 0 $&full_scale
   set level = dark
   if $step > 0
     set level = bright
