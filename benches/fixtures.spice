@@ -70,7 +70,7 @@ xbuf_en2 en_cf2 en2_in vddd vss sg13g2_buf_2
 * The capacitor network, switches and shifters of kc_channel with the phases held, for the
 * small-signal benches that reach the op-amp's inverting input themselves. reset and sample
 * are the logic levels (0 or 1) of rst and smp.
-.subckt bench_held_network col sum out hold vdda vddd vss reset=0 sample=1 gain=4
+.subckt bench_held_network col sum out hold vref vdda vddd vss reset=0 sample=1 gain=4
 vrst rst_in vss {reset*vdig}
 vsmp smp_in vss {sample*vdig}
 xbuf_rst rst rst_in vddd vss sg13g2_buf_2
@@ -82,5 +82,6 @@ xlsg1 en_cf1 vddd vdda vss phi_cf1 phi_cf1_b kc_level_shifter
 xlsg2 en_cf2 vddd vdda vss phi_cf2 phi_cf2_b kc_level_shifter
 xcds col sum out hold phi_rst phi_rst_b phi_smp phi_smp_b phi_cf1 phi_cf1_b phi_cf2 phi_cf2_b
 + vdda vss kc_cds
+xclamp out sum vref vdda vddd vss kc_standby_clamp
 xhold hold vss bench_hold
 .ends bench_held_network

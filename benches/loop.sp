@@ -13,7 +13,7 @@ ibias ibias 0 10u
 xpixel col 0 0 bench_pixel start=1
 
 * amplify phase: reset switch open, sample switch closed onto the 1 pF hold
-xnetwork col ret out hold vdda vddd 0 bench_held_network reset=0 sample=1 gain={gain}
+xnetwork col ret out hold vref vdda vddd 0 bench_held_network reset=0 sample=1 gain={gain}
 
 * Bench-only DC path across the open reset switch. Its resonance with Cf (1.6 Hz at gain 2,
 * 3.2 Hz at 8) lies below the sweep, because at gain 2 a 1 MH path resonated at 159 Hz, where the

@@ -13,7 +13,7 @@ ibias ibias 0 10u
 xpixel col 0 0 bench_pixel start=1
 
 * reset phase: reset switch closed, sample switch open, Cs and the column as the load
-xnetwork col ret out hold vdda vddd 0 bench_held_network reset=1 sample=0 gain={gain}
+xnetwork col ret out hold vref vdda vddd 0 bench_held_network reset=1 sample=0 gain={gain}
 
 * loop broken at the op-amp input for double injection
 vprobe fwd ret dc 0 ac {vinj}

@@ -14,7 +14,7 @@ rpixel pixel col 5k noisy=0
 ccolumn col 0 2p
 
 * amplify phase: reset switch open, sample switch closed onto the 1 pF hold
-xnetwork col sum out hold vdda vddd 0 bench_held_network reset=0 sample=1 gain={gain}
+xnetwork col sum out hold vref vdda vddd 0 bench_held_network reset=0 sample=1 gain={gain}
 xoa vdda 0 ibias vref sum out kc_opamp
 
 * bench-only DC path across the open reset switch, noiseless, resonant with Cf near 225 Hz

@@ -11,7 +11,7 @@ ibias ibias 0 10u
 xpixel col 0 0 bench_pixel start=1
 
 * amplify phase: reset switch open, sample switch closed onto the 1 pF hold
-xnetwork col sum out hold vdda vddd 0 bench_held_network reset=0 sample=1 gain={gain}
+xnetwork col sum out hold vref vdda vddd 0 bench_held_network reset=0 sample=1 gain={gain}
 
 * bench-only DC path across the open reset switch, resonant with Cf near 225 Hz
 lpath sum out 1e6

@@ -6,9 +6,10 @@ Capacitor ratio Cs/Cf of the CDS network at one setting
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
+vvref vref 0 0.9
 
 * amplify phase: reset switch open, sample switch closed onto the 1 pF hold
-xnetwork col sum out hold vdda vddd 0 bench_held_network reset=0 sample=1 gain={gain}
+xnetwork col sum out hold vref vdda vddd 0 bench_held_network reset=0 sample=1 gain={gain}
 
 * The summing node is held at vref, as the loop holds it, and its current is read. The column and
 * the output are each driven alone, so Cs and Cf (with the gain switches and every coupling
