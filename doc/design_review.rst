@@ -4,8 +4,12 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan (R1 to R10). A second reading of the plan and the specification raised R11 and R12. A
 review of the first landed channel raised R13 to R21, and a review of the revised plan for
-closing the corners and drawing the op-amp raised R22 to R26. Each finding below was worked
-through and fixed, and no limit of the specification was eased to close one.
+closing the corners and drawing the op-amp raised R22 to R26. A review of the signed-off design
+raised R27 to R41, and a review of the plan beyond the specification (programmable gain,
+protection, the falsifiable model and the column strip) raised R42 to R46. Each finding up to R26
+was worked through and fixed, and no limit of the specification was eased to close one. Of the
+later findings, those that only a drawn column strip can cover (R27 to R31, R39, R43 and R45)
+are open and say so.
 
 Severity is serious where the channel would ship broken or a row would pass on a false figure,
 moderate where a figure would mislead, and minor where a term was counted wrong.
@@ -221,3 +225,145 @@ moderate where a figure would mislead, and minor where a term was counted wrong.
        sizer writes ng and snaps each finger to 10 nm, its netlist holds no capacitors, and the
        noise factor is refitted at each corner.
      - The ``pedestal`` and ``psrr`` benches, LVS of the drawn core, and ``tests/test_sizer.py``.
+   * - R27
+     - Rz is drawn as 11 rppd segments, each with its own heads, and extracts 5.5 % above the one
+       body that the schematic holds, while LVS adds the lengths and matches.
+     - Moderate
+     - Open. The sizer is to write Rz as the segments that the layout draws, when the core is
+       redrawn for the column strip.
+     - Open, to be covered by LVS and the extracted rows of the drawn strip.
+   * - R28
+     - The NMOS mirror is neither interdigitated nor common-centroid, and it carries most of the
+       reset level's mismatch, whose mean minus 3 sigma sat 1 mV inside its row.
+     - Serious
+     - Open. The mirror is to be drawn M3 M4 M4 M3 between dummies at the active pitch.
+     - Open, to be covered by a finger-order test on the drawn strip.
+   * - R29
+     - The drawn core (49 by 45 um) fits no column pitch.
+     - Serious
+     - Open. The whole column is to be drawn as a 20 um strip.
+     - Open, to be covered by the strip's own configuration.
+   * - R30
+     - Activ, Metal2, Metal3 and TopMetal1 densities lie far below the kit's minima for a tile.
+     - Moderate
+     - Open. A tile of strips with fill is to run the density rules.
+     - Open, to be covered by the tile's density run.
+   * - R31
+     - LVS compares merged devices, so a wrong finger count or order passes.
+     - Moderate
+     - Open. A project test is to read the drawn fingers.
+     - Open, to be covered by that test on the drawn strip.
+   * - R32
+     - The model's characterisation step was the ramp's last row, read at the ramp's read times,
+       and its ideal gain was solved from it, so both ends of the agreement ramp matched by
+       construction and loop gain, settling and slew were barely tested.
+     - Serious
+     - Cs/Cf is measured apart by an AC run of the network at each setting. The step is 15/16 of
+       full scale and the pedestals are read at cycles that the ramp never uses. The model bench
+       also reads the output early in SHS, while it still moves.
+     - The ``model_cds_error`` and ``model_early_read`` rows at every corner, and the
+       ``loop_gain_power_ratio`` fault.
+   * - R33
+     - The sequencer testbench took its CDS allowance from the parameter file that it checks, so
+       a wrong gain or pedestal passed.
+     - Moderate
+     - The allowance comes from the specification's limits: 2 % of the setting's gain times the
+       step, the pedestal row twice and the settling band.
+     - ``benches/sequencer_bench.sv`` through the ``sequencer_bench`` row, and the mutations run
+       by ``tests/test_sequencer_bench.py``.
+   * - R34
+     - The error budget's finite-gain term had no committed script, its capacitor ratio held the
+       same term, and the pedestal difference was missing.
+     - Moderate
+     - ``make budget`` writes the budget from every corner's parameter file, with Cs/Cf measured
+       apart and the pedestal difference as its own term.
+     - ``tests/test_model_budget.py`` and ``doc/budget.md``.
+   * - R35
+     - The model fault moved the circuit, which the model follows, so nothing tested the model.
+     - Moderate
+     - A second model fault slips in the characterisation alone (the open-loop gain read from dB
+       as a power ratio).
+     - The ``loop_gain_power_ratio`` fault, caught by ``model_cds_error``.
+   * - R36
+     - CI failed on a fresh machine, because requirements.txt left out matplotlib.
+     - Serious
+     - requirements.txt lists every package that the project imports, and ``.ci/run`` installs
+       them into a fresh virtual environment.
+     - ``.ci/run`` itself.
+   * - R37
+     - ngspice lowercases d_cosim's path, so from a folder with capitals the sequencer never
+       loaded and the model bench printed 2048.5 mV instead of failing.
+     - Serious
+     - Every d_cosim deck names the sequencer by a lowercase path relative to its run folder,
+       stops before the run if the file is missing, and stops after it unless smp rises and rst
+       falls.
+     - ``tests/test_sequencer.py`` runs the smoke deck from a folder with capitals and a space,
+       and the same deck without its sequencer must fail.
+   * - R38
+     - With the bias absent at 3.6 V, out falls towards ground and the off reset PMOS reads 3.42 V.
+     - Serious
+     - kc_standby_clamp (see R42).
+     - The ``bias_absent_oxide`` row.
+   * - R39
+     - The capacitor network's estimates carry no coupling between nodes, while out to sum, out
+       to hold and the reset phase to sum each move a row by a few fF.
+     - Serious until drawn
+     - Open. The network and switches are to be drawn and extracted in the column strip.
+     - Open, to be covered by the extracted rows of the strip.
+   * - R40
+     - The offset row cannot see column fixed-pattern noise, because with no step one frozen
+       level is sampled twice.
+     - Moderate
+     - A bench takes a full-scale step at each setting in one run over 30 fixed-seed mismatch
+       samples.
+     - The ``gain_spread_gain2``, ``gain_spread_gain4`` and ``gain_spread_gain8`` rows.
+   * - R41
+     - Half of the second stage's current bought no row, set by a fixed 20 V/us slew target.
+     - Moderate
+     - The slew target is gone; the sizer holds settling of the whole step at gain 8 inside a
+       1 us design target, stability at gain 2 and noise at every setting, and prints the current
+       of a column. It came down from 75.0 to 63.7 uA at tt.
+     - The sizer's final check in CI, and the ``power`` row.
+   * - R42
+     - Protecting the reset switch alone leaves the sample switch and the gain groups
+       overstressed with the bias absent, with RST high or low.
+     - Serious
+     - A follower from VDDA gated by VDDD holds out above about 0.7 V, a 40 um NMOS sinks a
+       little current from out, and a diode from sum to vref stops sum from floating up. Inside
+       the signal range they carry picoamperes.
+     - The ``bias_absent_oxide`` row, over every device of the channel, with RST high and low.
+   * - R43
+     - At gain 8 the idle bottom plates belong to the summing node and sit beside out in the
+       array, at 0.4 % of gain per fF.
+     - Serious
+     - Open. out is to be shielded from the idle plates in the drawn array, with the extracted
+       capacitance held to 1.5 fF.
+     - Open, to be covered by the strip's capacitor-array row and its gain rows.
+   * - R44
+     - A transfer-gate edge that the 250 ns rule allows leaves up to 1.26 mV on the signal sample
+       at gain 8.
+     - Serious
+     - The edge-free window before each sampling edge is stated per setting, 6 cycles at gain 8.
+     - The ``late_row_logic_gain2`` and ``late_row_logic_gain8`` rows.
+   * - R45
+     - A full TopMetal2 light shield breaks the 70 % density limit.
+     - Moderate
+     - Open. Only the diffusion is to be shielded.
+     - Open, to be covered by the tile's density run.
+   * - R46
+     - Nothing checked the sequencer's gain outputs.
+     - Moderate
+     - The model takes en_cf1 and en_cf2 and flags a change outside RST, and the testbench changes
+       the code mid-SHS, in a row's last cycle and to 11.
+     - The ``sequencer_bench`` row.
+   * - Minor
+     - The flow timed both Liberty corners with one SPEF; a fault patch seemed unused; the
+       feedback-factor deck left the pair's gate on the driven side; phase margin was checked
+       with out at vref only; vref's and ibias's needs were unstated.
+     - Minor
+     - The slow corner is timed with the kit's maximum RC and the fast with its minimum, each from
+       its own extraction. ``shs_one_cycle_short`` is applied by the sequencer bench's tests. The
+       feedback deck breaks the loop at the op-amp output. The amplify loop also runs with out at
+       2.5 V and prints the worse margin. The datasheet states vref's and ibias's requirements.
+     - ``flow/run.sh`` through the flow rows, ``tests/test_sequencer_bench.py``, the model bench,
+       the ``phase_margin`` rows, and the datasheet.
