@@ -3,6 +3,8 @@ Input-referred noise after CDS
 .include fixtures.spice
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+.param gain=4
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
 xvref vref 0 bench_vref
@@ -26,14 +28,20 @@ lpath sum out 1e6
 * start Newton with the loop and the hold behind the closed sample switch at vref, where the
 * check expects them; without the hold the extracted core fell back to a transient point at ss_cold
 .nodeset v(out)=0.9 v(sum)=0.9 v(hold)=0.9
+
+* Start each level shifter's latch on the side that its input sets, because at ss_cold and gain 8
+* Newton otherwise ended with out at 0.03 V. The low side of a latch sits near 1 V.
+.param en1={gain < 6} en2={gain < 3}
+.nodeset v(xnetwork.xlsr.latch)=1 v(xnetwork.xlsr.latch_b)={vdd}
+.nodeset v(xnetwork.xlss.latch)={vdd} v(xnetwork.xlss.latch_b)=1
+.nodeset v(xnetwork.xlsg1.latch)={en1 ? vdd : 1} v(xnetwork.xlsg1.latch_b)={en1 ? 1 : vdd}
+.nodeset v(xnetwork.xlsg2.latch)={en2 ? vdd : 1} v(xnetwork.xlsg2.latch_b)={en2 ? 1 : vdd}
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 .include operating_point.inc
 
-* feedback setting: 2, 4 or 8
-.param gain=4
 noise v(out) vpixel dec 50 1 1g 1
 setplot noise1
 wrdata noise.dat all
