@@ -10,4 +10,4 @@ gmin and source stepping both failed and ngspice kept a wrong point. The four le
 
 ## Fix
 
-The loop bench starts each shifter's latch on the side that its logic input sets, by .nodeset from the setting (the low side near 1 V, the high side at VDDA). Every corner and setting then converges at both output levels with no stepping warning.
+The loop bench starts each shifter's latch on the side that its logic input sets, by .nodeset from the setting (the low side near 1 V, the high side at VDDA). Every corner and setting then converges at both output levels with no stepping warning (`signoff sim signoff/kohl_column.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at gain=2,4,8`).

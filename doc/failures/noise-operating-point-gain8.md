@@ -10,4 +10,4 @@ gmin and source stepping failed, and Newton left one of the held network's level
 
 ## Fix
 
-The noise bench starts each shifter's latch on the side that its logic input sets, by .nodeset from the setting. Every corner then converges at gains 2, 4 and 8, and the gain-4 figures are unchanged (135.97 uV at ff_hot).
+The noise bench starts each shifter's latch on the side that its logic input sets, by .nodeset from the setting. Every corner then converges at gains 2, 4 and 8 (`signoff sim signoff/kohl_column.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at gain=2,4,8`), with 135.97 uV at gain 4 and ff_hot.
