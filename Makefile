@@ -14,7 +14,7 @@ LAYOUT := build/layout/kc_opamp.gds
 FLOW := build/flow/figures.txt
 CELLS := $(wildcard cells/*.spice)
 
-.PHONY: all deps size sizer-record netlist layout layout-png flow channel crossings linearity budget plots test check pending clean
+.PHONY: all deps size sizer-record netlist layout layout-png flow channel crossings recorded linearity budget plots test check pending clean
 
 all: $(SEQUENCER) $(OXIDE) $(SHIFTER_OXIDE) $(SIZED) $(LAYOUT) $(FLOW)
 
@@ -76,6 +76,10 @@ netlist:
 # the whole channel at tt, with its sequencer
 channel: all
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+# the rows that do not fit in CI's 30 minutes, at every corner; writes doc/recorded.md
+recorded: all
+	sh benches/recorded.sh
 
 # the blocks' shortest benches at the crossing corners, outside CI; writes doc/crossings.md
 crossings: all

@@ -52,7 +52,10 @@ def loop(runs, out):
     for bench, style in (("loop", "-"), ("loop_reset", "--")):
         for corner in ("tt", "ff_hot"):
             folder = corner_folder(runs, bench, corner)
-            voltage_run, current_run = read_run(folder / "loop_v.dat"), read_run(folder / "loop_i.dat")
+            # both loops are plotted with out at vref, the dark level
+            level = "_dark"
+            voltage_run = read_run(folder / f"loop_v{level}.dat")
+            current_run = read_run(folder / f"loop_i{level}.dat")
             gain = loop_gain(voltage_run, current_run)
             frequency = voltage_run["frequency"]
             label = f"{'amplify' if bench == 'loop' else 'reset'} {corner}"
@@ -71,17 +74,21 @@ def loop(runs, out):
 
 def transfer(runs, out):
     figure, (line, residual) = plt.subplots(2, 1, figsize=(6, 4.8), sharex=True)
-    for corner in CORNERS:
+    for corner in ("tt", "ss_hot", "ff_hot"):
         rows = read_rows(corner_folder(runs, "channel", corner) / "channel.txt")
-        step, output = rows["step"], rows["signal"] - rows["reset"]
-        slope, intercept, _ = fit(step, output)
-        line.plot(step, output, "o-", label=f"{corner}, gain {slope:.4f}", markersize=3, linewidth=1)
-        residual.plot(step, 1e3 * (output - (slope * step + intercept)), "o-", markersize=3, linewidth=1)
+        for setting in (2, 4, 8):
+            chosen = rows["setting"] == setting
+            step, output = rows["step"][chosen], (rows["signal"] - rows["reset"])[chosen]
+            order = np.argsort(step)
+            step, output = step[order], output[order]
+            slope, intercept, _ = fit(step, output)
+            line.plot(step, output, "o-", label=f"{corner}, gain {slope:.4f}", markersize=3, linewidth=1)
+            residual.plot(step, 1e3 * (output - (slope * step + intercept)), "o-", markersize=3, linewidth=1)
     line.set_ylabel("CDS output (V)")
     residual.set_ylabel("fit residual (mV)")
     residual.set_xlabel("pixel step (V)")
     line.set_title(f"Channel with sequencer and ripple ({NOTE})", fontsize=9)
-    line.legend(fontsize=8)
+    line.legend(fontsize=6, ncol=3)
     figure.tight_layout()
     figure.savefig(out / "channel_transfer.png", dpi=110)
 

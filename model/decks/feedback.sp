@@ -24,6 +24,14 @@ xoa vdda 0 ibias vref sum drive kc_opamp
 * Nodes left floating at DC by an off switch get 10 GOhm to ground for the operating point.
 .options method=gear reltol=1e-4 rshunt=1e10 itl1=300
 .nodeset v(out)=0.9 v(sum)=0.9 v(drive)=0.9
+
+* Start each level shifter's latch on the side that its input sets, because at ss_cold Newton
+* otherwise ended on a wrong point with out 17 mV from vref. The low side of a latch sits near 1 V.
+.param en1={gain < 6} en2={gain < 3}
+.nodeset v(xnetwork.xlsr.latch)=1 v(xnetwork.xlsr.latch_b)={vdd}
+.nodeset v(xnetwork.xlss.latch)={vdd} v(xnetwork.xlss.latch_b)=1
+.nodeset v(xnetwork.xlsg1.latch)={en1 ? vdd : 1} v(xnetwork.xlsg1.latch_b)={en1 ? 1 : vdd}
+.nodeset v(xnetwork.xlsg2.latch)={en2 ? vdd : 1} v(xnetwork.xlsg2.latch_b)={en2 ? 1 : vdd}
 .control
 set num_threads=1
 .include ../../benches/operating_point.inc
