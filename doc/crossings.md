@@ -8,32 +8,40 @@ corner holds: slow MOS at -20 C and 3.0 V with bcs passives (ss_cold_bcs), and f
 which includes signoff/kohl_column.toml, so every row is judged as in the sign-off. Because
 --corner replaces each row's corners, the shifter's own rows at VDDA 3.6 V run at both too.
 
-Run on 2026-12-25 13:52 UTC at revision a5bcfdf, exit status 0:
+Run on 2026-12-25 20:27 UTC at revision 2c8bf95, exit status 0:
 
 ```
-signoff sim benches/crossings.toml openloop loop_reset settle pedestal shifter --corner ss_cold_bcs,ff_hot_wcs -j 6
+signoff sim benches/crossings.toml openloop loop_reset settle pedestal shifter --corner ss_cold_bcs,ff_hot_wcs -j 2
 ```
 
 ```
-settle ss_cold_bcs: settle_us=0.32627, settled=1, final_v=2.4976, error_end_mv=-0.0048155, late_error_mv=0.056804
-settle ff_hot_wcs: settle_us=0.45528, settled=1, final_v=2.4979, error_end_mv=0.010812, late_error_mv=0.22471
-openloop ss_cold_bcs: gain=75.867..80.592, gain_db=75.867, worst_level_v=2.52
-openloop ff_hot_wcs: gain=72.173..78.448, gain_db=72.173, worst_level_v=2.52
-loop_reset ss_cold_bcs: pm_deg=96.1, ugf_hz=2.6972e+07
-loop_reset ff_hot_wcs: pm_deg=100.6, ugf_hz=1.793e+07
-pedestal ss_cold_bcs: dark_settled=0.89845, dark_held=0.8985, bright_settled=2.4976, bright_held=2.4979, pedestal_mv=0.286, pedestal_dark_mv=0.0534, pedestal_bright_mv=0.286, pedestal_difference_mv=0.2326
-pedestal ff_hot_wcs: dark_settled=0.89904, dark_held=0.89903, bright_settled=2.498, bright_held=2.4981, pedestal_mv=0.182, pedestal_dark_mv=-0.0085, pedestal_bright_mv=0.182, pedestal_difference_mv=0.1905
+settle ss_cold_bcs: settle_us=0.32813, settled=1, final_v=2.4977, error_end_mv=0.016838, late_error_mv=0.082136, late_window_ns=250
+settle ff_hot_wcs: settle_us=0.42675, settled=1, final_v=2.4979, error_end_mv=0.018295, late_error_mv=0.24262, late_window_ns=250
+openloop ss_cold_bcs: gain=75.175..78.718, gain_db=75.175, worst_level_v=2.52
+openloop ff_hot_wcs: gain=72.116..77.051, gain_db=72.116, worst_level_v=2.52
+loop_reset ss_cold_bcs: pm_deg=96.711, ugf_hz=3.0123e+07, pm_dark_deg=96.711, ugf_dark_hz=3.0123e+07
+loop_reset ff_hot_wcs: pm_deg=101.98, ugf_hz=1.9638e+07, pm_dark_deg=101.98, ugf_dark_hz=1.9638e+07
+pedestal ss_cold_bcs: dark_settled=0.89881, dark_held=0.89893, bright_settled=2.4977, bright_held=2.4981, pedestal_mv=0.425, pedestal_dark_mv=0.1167, pedestal_bright_mv=0.425, pedestal_difference_mv=0.3083
+pedestal ff_hot_wcs: dark_settled=0.89925, dark_held=0.89931, bright_settled=2.4979, bright_held=2.4982, pedestal_mv=0.318, pedestal_dark_mv=0.0612, pedestal_bright_mv=0.318, pedestal_difference_mv=0.2568
 shifter ss_cold_bcs: logic=1.08, high=3, low=7.6355e-06, high_b=3, low_b=1.7436e-11, t_in=4.0087e-07..7.0086e-07, t_out=4.0472e-07..7.0372e-07, t_out_b=4.0424e-07..7.0385e-07, delay_ns=3.8462, skew_ns=0.4975, oxide_v=2.5841
 shifter ff_hot_wcs: logic=1.08, high=3, low=1.2709e-05, high_b=3, low_b=1.0547e-05, t_in=4.0071e-07..7.0071e-07, t_out=4.037e-07..7.0274e-07, t_out_b=4.0327e-07..7.0288e-07, delay_ns=2.986, skew_ns=0.4343, oxide_v=2.5948
 shifter ss_cold_bcs vdd=3.6: logic=1.08, high=3.6, low=7.5464e-06, high_b=3.6, low_b=4.2226e-10, t_in=4.0087e-07..7.0086e-07, t_out=4.0492e-07..7.0438e-07, t_out_b=4.0418e-07..7.0491e-07, delay_ns=4.0556, skew_ns=0.7521, oxide_v=2.5845
 shifter ff_hot_wcs vdd=3.6: logic=1.08, high=3.6, low=1.2591e-05, high_b=3.6, low_b=1.0687e-05, t_in=4.0071e-07..7.0072e-07, t_out=4.0342e-07..7.027e-07, t_out_b=4.0279e-07..7.0314e-07, delay_ns=2.7078, skew_ns=0.6284, oxide_v=2.6581
-row settling, met on the schematic: 0.455277 us (at most 1.5) at ff_hot_wcs; 2 values from 0.32627 to 0.45528
-row dc_gain, met: 72.1729 dB (at least 66) at ff_hot_wcs; 2 values from 72.173 to 75.867
-row settling_1us, met on the schematic: 0.455277 us (at most 1) at ff_hot_wcs; 2 values from 0.32627 to 0.45528
-row reset_phase_margin, met on the schematic: 96.1 deg (at least 45) at ss_cold_bcs; 2 values from 96.1 to 100.6
-row late_row_logic, met on the schematic: 0.224714 mV (at most 1) at ff_hot_wcs; 2 values from 0.056804 to 0.22471
-row pedestal, met on the schematic: 0.286 mV (at most 0.5) at ss_cold_bcs; 2 values from 0.182 to 0.286
+settle ss_cold_bcs gain=2: settle_us=0.31206, settled=1, final_v=2.4987, error_end_mv=7.3911e-05, late_error_mv=0.0040275, late_window_ns=250
+settle ff_hot_wcs gain=2: settle_us=0.34917, settled=1, final_v=2.4987, error_end_mv=0.0082549, late_error_mv=0.03198, late_window_ns=250
+settle ss_cold_bcs gain=8: settle_us=0.53039, settled=1, final_v=2.4958, error_end_mv=0.021365, late_error_mv=0.34002, late_window_ns=300
+settle ff_hot_wcs gain=8: settle_us=0.75699, settled=1, final_v=2.4961, error_end_mv=0.058957, late_error_mv=0.81856, late_window_ns=300
+row settling, met on the schematic: 0.426754 us (at most 1.5) at ff_hot_wcs; 2 values from 0.32813 to 0.42675
+row dc_gain, met: 72.1163 dB (at least 66) at ff_hot_wcs; 2 values from 72.116 to 75.175
+row settling_1us, met on the schematic: 0.426754 us (at most 1) at ff_hot_wcs; 2 values from 0.32813 to 0.42675
+row reset_phase_margin, met on the schematic: 96.7108 deg (at least 45) at ss_cold_bcs; 2 values from 96.711 to 101.98
+row late_row_logic, met on the schematic: 0.242624 mV (at most 1) at ff_hot_wcs; 2 values from 0.082136 to 0.24262
+row pedestal, met on the schematic: 0.425 mV (at most 0.5) at ss_cold_bcs; 2 values from 0.318 to 0.425
 row shifter_delay, met on the schematic: 3.8462 ns (at most 10) at ss_cold_bcs; 2 values from 2.986 to 3.8462
 row shifter_weakest, met on the schematic: 4.0556 ns (at most 10) at ss_cold_bcs vdd=3.6; 2 values from 2.7078 to 4.0556
 row shifter_oxide_weakest, met on the schematic: 2.658057 V (at most 3.3) at ff_hot_wcs vdd=3.6; 2 values from 2.5845 to 2.6581
+row settling_gain2, met on the schematic: 0.349166 us (at most 1.5) at ff_hot_wcs gain=2; 2 values from 0.31206 to 0.34917
+row settling_gain8, met on the schematic: 0.756992 us (at most 1.5) at ff_hot_wcs gain=8; 2 values from 0.53039 to 0.75699
+row late_row_logic_gain2, met on the schematic: 0.0319798 mV (at most 1) at ff_hot_wcs gain=2; 2 values from 0.0040275 to 0.03198
+row late_row_logic_gain8, met on the schematic: 0.818564 mV (at most 1) at ff_hot_wcs gain=8; 2 values from 0.34002 to 0.81856
 ```
