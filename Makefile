@@ -79,11 +79,11 @@ channel: all
 
 # the rows that do not fit in CI's 30 minutes, at every corner; writes doc/recorded.md
 recorded: all
-	sh benches/recorded.sh
+	CORES=$${CORES:-4} sh benches/record.sh benches/recorded.toml doc/recorded.md tt,ss_hot,ss_cold,ff_cold,ff_hot model
 
 # the blocks' shortest benches at the crossing corners, outside CI; writes doc/crossings.md
 crossings: all
-	sh benches/crossings.sh
+	sh benches/record.sh benches/crossings.toml doc/crossings.md ss_cold_bcs,ff_hot_wcs openloop loop_reset settle pedestal shifter
 
 # the model's linearity over 256 steps at every corner, each from a fresh characterisation, outside
 # CI; writes doc/linearity.md and doc/linearity.png (needs matplotlib), failures too
