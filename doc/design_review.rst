@@ -261,8 +261,9 @@ moderate where a figure would mislead, and minor where a term was counted wrong.
      - Cs/Cf is measured apart by an AC run of the network at each setting. The step is 15/16 of
        full scale and the pedestals are read at cycles that the ramp never uses. The model bench
        also reads the output early in SHS, while it still moves.
-     - The ``model_cds_error`` and ``model_early_read`` rows at every corner, and the
-       ``loop_gain_power_ratio`` fault.
+     - The ``model_cds_error`` row at every corner and the ``loop_gain_power_ratio`` fault. The
+       ``model_early_read`` row misses since the op-amp was resized and stands open in
+       signoff/pending.
    * - R33
      - The sequencer testbench took its CDS allowance from the parameter file that it checks, so
        a wrong gain or pedestal passed.

@@ -47,20 +47,20 @@ The full scale of a setting is the pixel step that moves the output by 1.6 V: 0.
 |---|---|---|---|---|---|
 | level_low_v, level_mid_v, level_high_v | openloop | Output levels held by the servo | 0.88, 1.70, 2.52 V | shared | shared |
 | ideal_gain | ratio | Cs/Cf, the real part of the summing node's current from the column over its current from the output | 2.00000 | 4.00000 | 8.00000 |
-| loop_gain_low, _mid, _high | openloop, feedback | Open-loop DC gain at each level times the feedback factor, the real part of v(sum)/v(out) | 2733, 3233, 2738 | 1623, 1920, 1626 | 894, 1057, 895 |
-| reset_level_v, level_dark_v | step | Output 1 ns before SHR opens in row 0 | 0.899621 V | 0.899388 V | 0.898906 V |
-| level_bright_v | step | Output 1 ns before SHS opens in row 0 | 2.399142 V | 2.398582 V | 2.397445 V |
-| tau_ns | step | Log-linear fit of the last tail of the row-0 rise, from 100 mV down to 20 uV of the final value | 24.76 ns | 50.44 ns | 82.84 ns |
-| tau_reset_ns | step | The same fit in row 1's RST, against the level at its end | 20.57 ns | 20.80 ns | 20.98 ns |
-| tau_hold_ns | step | Least-squares ratio of out minus hold to the rate of hold during the row-0 rise | 2.009 ns | 1.935 ns | 1.917 ns |
-| slew_rise_v_per_us | step | Steepest 10 ns chord of the row-0 rise | 22.90 V/us | 17.71 V/us | 12.86 V/us |
-| slew_fall_v_per_us | step | Steepest 10 ns chord of the row-1 fall in SHR | 23.82 V/us | 18.71 V/us | 13.12 V/us |
-| pedestal_dark_v | step | Hold at cycle 50, 7 cycles into the reset conversion window, less the reset level | +0.038 mV | +0.054 mV | +0.087 mV |
-| pedestal_bright_v | step | Hold at cycle 95, 6 cycles into the signal conversion window, less the bright level | +0.234 mV | +0.215 mV | +0.197 mV |
-| supply_coupling | ripple | Slope of the hold against VDDA, read 10 ns before each ripple edge | -0.00493 | -0.01635 | -0.04564 |
+| loop_gain_low, _mid, _high | openloop, feedback | Open-loop DC gain at each level times the feedback factor, the real part of v(sum)/v(out) | 2417, 2621, 2317 | 1433, 1554, 1374 | 788, 855, 756 |
+| reset_level_v, level_dark_v | step | Output 1 ns before SHR opens in row 0 | 0.899558 V | 0.899266 V | 0.898619 V |
+| level_bright_v | step | Output 1 ns before SHS opens in row 0 | 2.398940 V | 2.398209 V | 2.396687 V |
+| tau_ns | step | Log-linear fit of the last tail of the row-0 rise, from 100 mV down to 20 uV of the final value | 34.64 ns | 51.50 ns | 84.27 ns |
+| tau_reset_ns | step | The same fit in row 1's RST, against the level at its end | 21.63 ns | 21.86 ns | 22.05 ns |
+| tau_hold_ns | step | Least-squares ratio of out minus hold to the rate of hold during the row-0 rise | 2.000 ns | 2.007 ns | 1.920 ns |
+| slew_rise_v_per_us | step | Steepest 10 ns chord of the row-0 rise | 17.97 V/us | 18.90 V/us | 12.20 V/us |
+| slew_fall_v_per_us | step | Steepest 10 ns chord of the row-1 fall in SHR | 22.35 V/us | 18.14 V/us | 12.92 V/us |
+| pedestal_dark_v | step | Hold at cycle 50, 7 cycles into the reset conversion window, less the reset level | +0.050 mV | +0.069 mV | +0.106 mV |
+| pedestal_bright_v | step | Hold at cycle 95, 6 cycles into the signal conversion window, less the bright level | +0.242 mV | +0.226 mV | +0.212 mV |
+| supply_coupling | ripple | Slope of the hold against VDDA, read 10 ns before each ripple edge | -0.00499 | -0.01646 | -0.04585 |
 | vdda_quiet_v | ripple | Mean of VDDA at those reads | 3.3 V | 3.3 V | 3.3 V |
 
-The values come from `python3 -m model.characterise --gains 2,4,8` at tt, with the header and netlist of `signoff sim signoff/kohl_column.toml model --corner tt` (op-amp core extracted, switches, level shifters and capacitor network from their schematics). The step run also solves the model's equation for the gain of its own step, which gives 4.00010 at gain 4 and 8.00036 at gain 8 against the AC ratio. That value is printed and not used, so the ramp's full-scale row is no longer matched by construction.
+The values come from the characterisation that the sequencer bench ran at tt in the CI run of revision ebe3669 (`python3 -m model.characterise --gains 2,4,8`, op-amp core extracted, switches, level shifters and capacitor network from their schematics). The step run also solves the model's equation for the gain of its own step. That value is printed and not used, so the ramp's full-scale row is no longer matched by construction.
 
 ## Benches
 
@@ -84,26 +84,33 @@ Two command benches in signoff/kohl_column.toml run the characterisation at each
 
 The model no longer reproduces any point of the ramp by construction. Its gain is Cs/Cf from the AC run, and its finite-gain error comes from the open-loop and feedback runs, so the CDS rows test the loop gain (a loop gain taken as infinite moves the full-scale CDS result by about 0.9 mV at gain 4). The early read tests the settling time constant and the slew rate, which the settled samples cannot see.
 
-The figures below come from `signoff sim signoff/kohl_column.toml model --corner C` (with `--at gain=2` or `--at gain=8` where named) at revision 4bbafc2, with the op-amp core extracted from its layout and the switches, level shifters and capacitor network from their schematics. The other three corners were not run.
+The gain-4 figures below come from the CI run of revision ebe3669, and those at gains 2 and 8 from `make recorded` at revision a01e276 (doc/recorded.md), with the op-amp core extracted from its layout and the switches, level shifters and capacitor network from their schematics.
 
-| Corner | Gain | error_mv | cds_error_mv | early_read_percent | Model gain | Channel gain | Run time |
-|---|---|---|---|---|---|---|---|
-| tt | 4 | 0.151 | 0.133 | 0.90 (see below) | 3.9982 | 3.9981 | 208 s |
-| tt | 2 | 0.112 | 0.105 | 12.34, missed | 1.9996 | 1.9996 | 151 s |
-| tt | 8 | 0.129 | 0.106 | 0.65 (see below) | 7.9925 | 7.9926 | 150 s |
-| ss_hot | 4 | 0.150 | 0.157 | 0.69 | 3.9977 | 3.9979 | 209 s, three settings at once |
-| ss_hot | 2 | 0.098 | 0.100 | 13.34, missed | 1.9995 | 1.9995 | as above |
-| ss_hot | 8 | 0.258 | 0.263 | 0.72 | 7.9905 | 7.9914 | as above |
+| Corner | Gain | error_mv | cds_error_mv | early_read_percent | Model gain | Channel gain |
+|---|---|---|---|---|---|---|
+| tt | 4 | 0.107 | 0.111 | 21.94, missed | 3.9977 | 3.9974 |
+| tt | 2 | 0.100 | 0.096 | 42.55, missed | 1.9995 | 1.9994 |
+| tt | 8 | 0.145 | 0.177 | 0.87 | 7.9908 | 7.9901 |
+| ss_hot | 4 | 0.111 | 0.102 | 20.18, missed | 3.9974 | 3.9973 |
+| ss_hot | 2 | 0.081 | 0.085 | 42.19, missed | 1.9994 | 1.9994 |
+| ss_hot | 8 | 0.131 | 0.116 | 0.45 | 7.9894 | 7.9895 |
+| ss_cold | 4 | 0.126 | 0.124 | 27.85, missed | 3.9978 | 3.9976 |
+| ss_cold | 2 | 0.076 | 0.081 | 47.71, missed | 1.9995 | 1.9994 |
+| ss_cold | 8 | 0.141 | 0.139 | 1.50 | 7.9908 | 7.9906 |
+| ff_cold | 4 | 0.176 | 0.152 | 21.56, missed | 3.9978 | 3.9975 |
+| ff_cold | 2 | 0.172 | 0.164 | 39.85, missed | 1.9995 | 1.9994 |
+| ff_cold | 8 | 0.140 | 0.205 | 1.11 | 7.9910 | 7.9901 |
+| ff_hot | 4 | 0.148 | 0.149 | 14.05, missed | 3.9975 | 3.9973 |
+| ff_hot | 2 | 0.135 | 0.137 | 35.56, missed | 1.9995 | 1.9994 |
+| ff_hot | 8 | 0.214 | 0.206 | 2.48 | 7.9892 | 7.9890 |
 
-At tt, gains 4 and 8 ran before the model's testbench drove its column through the pixel's source resistance, and gave 4.65 % and 5.17 ([failures/model-early-read-column-edge.md](failures/model-early-read-column-edge.md)). The figures shown for them are the model's runs with the column's lag against the same transistor runs. The ss_hot runs and the tt run at gain 2 include the lag.
-
-The early read misses at gain 2. At the full-scale row the transistors' output rises to 1.30 V (tt) and 1.12 V (ss_hot) of 1.6 V by the read, and the model to 1.50 V and 1.34 V. The rise slows near the top of the swing, where the loop at gain 2 is fast enough for the slew limit to set the waveform, and the model carries a single slew rate, the steepest 10 ns chord of its step run. The row stands in signoff/pending.
+The early read misses at gains 4 and 2 at every corner since the op-amp was resized to 63.7 uA. The transistors' output barely moves for the first 20 to 40 ns after the step and then speeds up (at gain 2 it first dips and then slews at about 11.5 V/us), while the model has no delay and one slew rate, the steepest 10 ns chord of its step run (18.9 V/us at tt, gain 4). Before the resizing, with the model's column lag in ([failures/model-early-read-column-edge.md](failures/model-early-read-column-edge.md)), gain 4 read within 0.9 %. Both rows stand in signoff/pending, and the one at gain 2 is recorded outside CI.
 
 ## Planted faults
 
-tests/faults/sampling_unit_short.patch draws the fourth Cs unit 2.91 um long instead of 12.91 um. The capacitor ratio follows the short unit, and the model's CDS gain falls below the 3.92 of the model_gain row. The patch was rebased onto the 0.25 pF units and was not run again on them.
+tests/faults/sampling_unit_short.patch draws the fourth Cs unit 2.91 um long instead of 12.91 um. The capacitor ratio follows the short unit, and the model's CDS gain falls below the 3.92 of the model_gain row. The CI run's fault check applies it at every corner.
 
-tests/faults/loop_gain_power_ratio.patch is a slip in the characterisation: the open-loop gain is converted from decibels as a power ratio. The model then carries almost no finite-gain error, so its gain stays within the channel limits and the sequencer bench still passes, while its CDS results part from the transistors'. Only the agreement rows can catch it, and model_cds_error does. With the patch applied to a copy of the project, `signoff sim` at tt gave model_cds_error 0.836 mV against 0.5 (0.133 mV without the patch), model_agreement 0.818 mV against 2, model_early_read 0.87 %, model_gain 4.0004 and a sequencer bench of 14200 checks with no failure. The other corners were not run with the patch.
+tests/faults/loop_gain_power_ratio.patch is a slip in the characterisation: the open-loop gain is converted from decibels as a power ratio. The model then carries almost no finite-gain error, so its gain stays within the channel limits and the sequencer bench still passes, while its CDS results part from the transistors'. Only the agreement rows can catch it, and model_cds_error does. At revision 4bbafc2, before the op-amp was resized, `signoff sim` at tt with the patch applied to a copy of the project gave model_cds_error 0.836 mV against 0.5 (0.133 mV without the patch), model_agreement 0.818 mV against 2, model_early_read 0.87 %, model_gain 4.0004 and a sequencer bench of 14200 checks with no failure. The CI run's fault check now applies it at every corner.
 
 ## Error budget
 
