@@ -10,4 +10,4 @@ No node of the channel has a DC level of its own once the bias is gone. out and 
 
 ## Fix
 
-kc_standby_clamp holds both nodes in a window that no device minds. An NMOS follower from VDDA with its gate on VDDD keeps out above about 0.7 V, a 40 um long NMOS sinks 50 to 200 nA from out so that leakage cannot float it up, and a diode-connected NMOS from sum to vref stops sum from rising more than a threshold above vref. Inside the signal range the follower passes at most 70 pA and the diode none, and the sink only moves current from M6 to itself, so the signed-off rows at tt moved by less than their last printed digit (settling 0.3816 to 0.3818 us, pedestal 0.256 to 0.255 mV, channel gain 3.9986 both, from `signoff sim` runs of the same benches with and without the clamp). The project row bias_absent_oxide runs the standby bench at ff_cold: the operating point with RST high, and 2 ms after the bias is cut with RST high and with RST low. RST low has no end state, because the summing node then has no DC path at all, and the sequencer holds RST high whenever no row runs.
+kc_standby_clamp holds both nodes in a window that no device minds. An NMOS follower from VDDA with its gate on VDDD keeps out above about 0.7 V, a 40 um long NMOS sinks 46 to 195 nA from out so that leakage cannot float it up, and a diode-connected NMOS from sum to vref stops sum from rising more than a threshold above vref. Inside the signal range the follower passes under 0.1 nA (99 pA at 0.88 V, ff_cold, from a DC sweep of the device alone) and the diode none, and the sink only moves current from M6 to itself, so the signed-off rows at tt moved by less than their last printed digit (settling 0.3816 to 0.3818 us, pedestal 0.256 to 0.255 mV, channel gain 3.9986 both, from `signoff sim` runs of the same benches with and without the clamp). The project row bias_absent_oxide runs the standby bench at ff_cold: the operating point with RST high, and 2 ms after the bias is cut with RST high and with RST low. RST low has no end state, because the summing node then has no DC path at all, and the sequencer holds RST high whenever no row runs.
