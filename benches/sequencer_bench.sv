@@ -43,6 +43,9 @@ module sequencer_bench;
   localparam logic [1:0] CODE_2 = 2'b10;
   localparam logic [1:0] CODE_UNUSED = 2'b11;
 
+  // Cycles from a row's first edge to a code change inside its SHS
+  localparam int CODE_CHANGE_CYCLE = 71;
+
   // Feedback enables {en_cf2, en_cf1} after reset, for gain 4
   localparam logic [1:0] RESET_ENABLES = 2'b01;
 
@@ -477,6 +480,15 @@ module sequencer_bench;
     repeat (cycles) @(negedge clk);
   endtask
 
+  // Run one row whose code moves to another setting in SHS, and set the next row's code in its
+  // last cycle
+  task automatic run_coded_row(input logic [1:0] inside_shs, input logic [1:0] next_row);
+    wait_cycles(CODE_CHANGE_CYCLE);
+    gain = inside_shs;
+    wait_cycles(ROW_CYCLES - CODE_CHANGE_CYCLE);
+    gain = next_row;
+  endtask
+
   task automatic plan_row(input real step, input bit completes, input int setting = 4);
     planned_steps.push_back(step);
     planned_gains.push_back(setting);
@@ -603,26 +615,14 @@ module sequencer_bench;
     plan_row(0.1, 1'b1, 8);
     gain = CODE_8;
     start = 1'b1;
-    wait_cycles(71);
-    gain = CODE_2;
-    wait_cycles(ROW_CYCLES - 71);
-    gain = CODE_2;
-    wait_cycles(71);
-    gain = CODE_8;
-    wait_cycles(ROW_CYCLES - 71);
-    gain = CODE_UNUSED;
-    wait_cycles(71);
-    gain = CODE_2;
-    wait_cycles(ROW_CYCLES - 71);
-    gain = CODE_4;
-    wait_cycles(71);
-    gain = CODE_8;
-    wait_cycles(ROW_CYCLES - 71);
-    gain = CODE_8;
-    wait_cycles(71);
+    run_coded_row(CODE_2, CODE_2);
+    run_coded_row(CODE_8, CODE_UNUSED);
+    run_coded_row(CODE_2, CODE_4);
+    run_coded_row(CODE_8, CODE_8);
+    wait_cycles(CODE_CHANGE_CYCLE);
     gain = CODE_2;
     start = 1'b0;
-    wait_cycles(ROW_CYCLES - 71);
+    wait_cycles(ROW_CYCLES - CODE_CHANGE_CYCLE);
 
     // Move the code while no row runs, which the enables must ignore
     $display("sequencer_bench: code moved while idle");
