@@ -357,6 +357,12 @@ moderate where a figure would mislead, and minor where a term was counted wrong.
      - The model takes en_cf1 and en_cf2 and flags a change outside RST, and the testbench changes
        the code mid-SHS, in a row's last cycle and to 11.
      - The ``sequencer_bench`` row.
+   * - R47
+     - The oxide row hid its conditions, a hold charged at power-up and an in-range pixel; an
+       ibias bypass to ground costs supply rejection.
+     - Moderate
+     - The datasheet states both conditions and puts any ibias bypass to VDDA.
+     - The datasheet.
    * - Minor
      - The flow timed both Liberty corners with one SPEF; a fault patch seemed unused; the
        feedback-factor deck left the pair's gate on the driven side; phase margin was checked

@@ -42,7 +42,7 @@ Every figure below comes from the CI run of `signoff run signoff/kohl_column.tom
 | Signal sample with a row-logic edge before SHS opens (5, 5 and 6 cycles) | within 1 mV | 4 | 0.250 mV | ss_hot | extracted |
 | Signal sample with a row-logic edge before SHS opens (5, 5 and 6 cycles) | within 1 mV | 2 | 0.028 mV | ss_hot | extracted |
 | Signal sample with a row-logic edge before SHS opens (5, 5 and 6 cycles) | within 1 mV | 8 | 0.827 mV | ss_hot | extracted |
-| Largest gate-oxide voltage in the channel run | at most 3.3 V | all | 3.14 V | ff_cold | extracted |
+| Largest gate-oxide voltage in the channel run, hold charged at power-up, pixel within full scale | at most 3.3 V | all | 3.14 V | ff_cold | extracted |
 | Largest gate-oxide voltage with the bias absent, VDDA 3.6 V | at most 3.3 V | 4 | 3.07 V | ff_cold | extracted |
 | Sample-switch pedestal at the dark and bright levels | within 0.5 mV | 4 | 0.455 mV | ff_hot | extracted |
 | Level shifter delay | at most 10 ns | all | 4.70 ns | ss_hot | schematic |
