@@ -100,8 +100,9 @@ moderate where a figure would mislead, and minor where a term was counted wrong.
        not change the voltage across the oxide. The channel bench printed the largest oxide
        voltage but no row limited it.
      - Serious
-     - The length alternative is gone. Every gate that could see the full VDDA is protected, and a
-       project row holds the channel's largest gate-oxide voltage to 3.3 V.
+     - The length alternative is gone. Every gate that could see the full VDDA in the channel
+       bench's run is protected, and a project row holds the channel's largest gate-oxide voltage
+       to 3.3 V.
      - The ``gate_oxide`` row on the channel bench at every corner.
    * - R12
      - No figure checked settling while the row logic switches. A transfer or row-select edge late
